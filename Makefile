@@ -1,0 +1,53 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+BUILD := build
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# xschem needs its own folder under HOME, and parallel runs need undo in memory
+XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all deps views netlists typical test check clean
+
+all: views typical
+
+views: netlists cosim
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+include rtl/build.mk
+
+# the typical conversion, printed but not signed off
+typical: views
+	signoff sim signoff/adc.toml convert --corner tt
+
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: tests/requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet -r $<
+	@touch $@
+
+test: deps views
+	$(PYTHON) -m pytest -q tests
+
+# sign-off of every configuration; only a last line of SIGNOFF PASS is signed off
+check: test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,40 @@
+odile-stage powerdown: every pin's current with EN low and CLK running
+.include $ROOT/trim/codes.spice
+.include $ROOT/bench/fixture.spice
+
+ven en_src 0 0
+ren en_src en 50
+
+vsrcp srcp 0 1.041602
+vsrcn srcn 0 0.758398
+rinp srcp inp 50
+rinn srcn inn 50
+
+xdut inp inn vrefp vrefn vcm ibias clk en trim0 trim1 trim2
++ d0 d1 d2 d3 d4 d5 d6 d7 dvalid vdda vddd vssa vssd adc_top
+* output loads
+cd0 d0 0 20f
+cd1 d1 0 20f
+cd2 d2 0 20f
+cd3 d3 0 20f
+cd4 d4 0 20f
+cd5 d5 0 20f
+cd6 d6 0 20f
+cd7 d7 0 20f
+cdvalid dvalid 0 20f
+
+.control
+save vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vmibias#branch
++ vsrcp#branch vsrcn#branch vclk#branch ven#branch vtrim0#branch vtrim1#branch vtrim2#branch
+tran 0.1n 1u
+
+* the last five clock cycles, each pin's mean current, summed by magnitude
+let total = 0
+foreach pin vvdda vvddd vvrefp vvrefn vvcm vmibias vsrcp vsrcn vclk ven vtrim0 vtrim1 vtrim2
+  meas tran mean_$pin avg i($pin) from=0.5u to=1u
+  let total = total + abs(mean_$pin)
+end
+let i_ua = total * 1e6
+echo "i_ua = $&i_ua"
+.endc
+.end

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+
+import numpy as np
+
+from codes import MeasureError, crossings, read_wave, sampling_edges
+
+SETTLED_BEFORE_S = 0.5e-9
+
+
+def residue(path, count):
+    wave = read_wave(path, ["ph2", "ph1e", "outp", "outn", "h", "l", "srcp", "srcn", "vrefp", "vrefn"])
+    time = wave["time"]
+    samples = sampling_edges(time, wave["ph1e"])
+    if len(samples) == 0:
+        raise MeasureError("ph1e never falls")
+    level = 0.5 * wave["ph2"].max()
+    ends = crossings(time, wave["ph2"], level, False)
+    ends = ends[ends > samples[0]][:count]
+    if len(ends) < count:
+        raise MeasureError(f"{len(ends)} amplifications where {count} are needed")
+
+    # each amplification belongs to the last sample before it, and no two to one
+    owner = np.searchsorted(samples, ends) - 1
+    if np.any(np.diff(owner) == 0):
+        raise MeasureError("two ph2 falling edges follow one sample")
+
+    def at(name, instants):
+        return np.interp(instants, time, wave[name])
+
+    settled = ends - SETTLED_BEFORE_S
+    output = at("outp", settled) - at("outn", settled)
+    vin = at("srcp", samples[owner]) - at("srcn", samples[owner])
+    high = at("h", ends) > level
+    low = at("l", ends) > level
+    decision = np.where(high & low, 1, np.where(~high & ~low, -1, 0))
+    reference = at("vrefp", settled) - at("vrefn", settled)
+    error = np.abs(output - (2 * vin - decision * reference))
+
+    print(f"err_mv = {error.max() * 1000:.3f}")
+    print(f"inputs = {count}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stage-one residue error from a wrdata file.")
+    parser.add_argument("file")
+    parser.add_argument("--count", type=int, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.count < 1:
+            raise MeasureError("--count must be at least 1")
+        residue(args.file, args.count)
+    except MeasureError as error:
+        print(f"residue: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
