@@ -29,7 +29,7 @@ cdvalid dvalid 0 20f
 save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e
 + vdda_src vddd_src vrefp_src vrefn_src vcm_src ibias_sup
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vmibias#branch
-tran 0.1n 2.7u
+tran 0.5n 2.7u
 
 let ph1e = v(xdut.ph1e)
 set wr_singlescale

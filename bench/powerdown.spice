@@ -26,7 +26,7 @@ cdvalid dvalid 0 20f
 .control
 save vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vmibias#branch
 + vsrcp#branch vsrcn#branch vclk#branch ven#branch vtrim0#branch vtrim1#branch vtrim2#branch
-tran 0.1n 1u
+tran 0.5n 1u
 
 * the last five clock cycles, each pin's mean current, summed by magnitude
 let total = 0

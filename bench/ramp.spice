@@ -112,7 +112,7 @@ cdvalid dvalid 0 20f
 
 .control
 save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e
-tran 0.1n 5u
+tran 0.5n 5u
 
 let ph1e = v(xdut.ph1e)
 set wr_singlescale

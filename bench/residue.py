@@ -6,17 +6,19 @@ import numpy as np
 
 from codes import MeasureError, crossings, read_wave, sampling_edges
 
-SETTLED_BEFORE_S = 0.5e-9
+# the residue counts as the next stage takes it, just before stage two's early phase opens
+# its top plates, because stage two's comparators kick the node as that edge passes
+SETTLED_BEFORE_S = 0.2e-9
 
 
 def residue(path, count):
-    wave = read_wave(path, ["ph2", "ph1e", "outp", "outn", "h", "l", "srcp", "srcn", "vrefp", "vrefn"])
+    wave = read_wave(path, ["ph2e", "ph1e", "outp", "outn", "h", "l", "srcp", "srcn", "vrefp", "vrefn"])
     time = wave["time"]
     samples = sampling_edges(time, wave["ph1e"])
     if len(samples) == 0:
         raise MeasureError("ph1e never falls")
-    level = 0.5 * wave["ph2"].max()
-    ends = crossings(time, wave["ph2"], level, False)
+    level = 0.5 * wave["ph2e"].max()
+    ends = crossings(time, wave["ph2e"], level, False)
     ends = ends[ends > samples[0]][:count]
     if len(ends) < count:
         raise MeasureError(f"{len(ends)} amplifications where {count} are needed")
@@ -24,7 +26,7 @@ def residue(path, count):
     # each amplification belongs to the last sample before it, and no two to one
     owner = np.searchsorted(samples, ends) - 1
     if np.any(np.diff(owner) == 0):
-        raise MeasureError("two ph2 falling edges follow one sample")
+        raise MeasureError("two ph2e falling edges follow one sample")
 
     def at(name, instants):
         return np.interp(instants, time, wave[name])

@@ -26,13 +26,13 @@ cd7 d7 0 20f
 cdvalid dvalid 0 20f
 
 * every CMFB control node starts at the rail that cmfb_start names
-.ic v(xdut.xstage1.xota.cmfb)={cmfb_start*vdd} v(xdut.xstage2.xota.cmfb)={cmfb_start*vdd}
-+ v(xdut.xstage3.xota.cmfb)={cmfb_start*vdd} v(xdut.xstage4.xota.cmfb)={cmfb_start*vdd}
-+ v(xdut.xstage5.xota.cmfb)={cmfb_start*vdd} v(xdut.xstage6.xota.cmfb)={cmfb_start*vdd}
+.ic v(xdut.xstage1.cmfb)={cmfb_start*vdd} v(xdut.xstage2.cmfb)={cmfb_start*vdd}
++ v(xdut.xstage3.cmfb)={cmfb_start*vdd} v(xdut.xstage4.cmfb)={cmfb_start*vdd}
++ v(xdut.xstage5.cmfb)={cmfb_start*vdd} v(xdut.xstage6.cmfb)={cmfb_start*vdd}
 
 .control
 save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e
-tran 0.1n 2.4u
+tran 0.5n 2.4u
 
 let ph1e = v(xdut.ph1e)
 set wr_singlescale

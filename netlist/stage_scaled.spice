@@ -10,7 +10,8 @@ xcsn xn bcsn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
 xcfn xn bcfn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1
 
 * P-side feedback returns to the inverting input inn
-xota xn xp voutp voutn vcm vbn vbcn vbcp vbp vcmref ps ps_b pa pa_b preset preset_b vdda vssa ota_scaled
+* the CMFB loop closes here, so that the loop bench can break it
+xota xn xp voutp voutn vcm vbn vbcn vbcp vbp vcmref ps ps_b pa pa_b preset preset_b cmfb cmfb vdda vssa ota_scaled
 
 * bottom-plate sampling
 xsscp vinp bcsp ps ps_b vdda vssa sw_sample

@@ -59,11 +59,11 @@ def make_run(path, errors=None, inputs=INPUTS, early_amplification=True, contrar
     for k in range(FIRST, FIRST + count):
         ph1e += [(rises[k] + 3e-9, VDD), (falls[k] - 1e-9, 0.0)]
 
-    # a ph2 pulse before the first sample carries no residue
-    ph2, difference = [], [(0.0, 0.0)]
+    # a ph2e pulse before the first sample carries no residue
+    ph2e, difference = [], [(0.0, 0.0)]
     first = FIRST - 1 if early_amplification else FIRST
     for k in range(first, FIRST + count):
-        ph2 += [(falls[k] + 2e-9, VDD), (rises[k + 1] - 2e-9, 0.0)]
+        ph2e += [(falls[k] + 2e-9, VDD), (rises[k + 1] - 2e-9, 0.0)]
     for k in range(first, FIRST + count):
         start, end = falls[k] + 2e-9, rises[k + 1] - 2e-9
         if k < FIRST:
@@ -85,7 +85,7 @@ def make_run(path, errors=None, inputs=INPUTS, early_amplification=True, contrar
     low = [(t + 0.5e-9, VDD * (vin > -0.125 and j not in contrary)) for j, (t, vin) in enumerate(zip(samples, inputs))]
 
     signals = {
-        "ph2": points(ph2, 1e-9, 0.0),
+        "ph2e": points(ph2e, 1e-9, 0.0),
         "ph1e": points(ph1e, 1e-9, 0.0),
         "outp": [(t, 0.9 + v / 2) for t, v in difference],
         "outn": [(t, 0.9 - v / 2) for t, v in difference],
@@ -158,7 +158,7 @@ def test_missing_file(tmp_path, capsys):
     assert_fails([str(tmp_path / "absent.txt"), "--count", "16"], capsys)
 
 
-@pytest.mark.parametrize("column", ["vrefn", "h", "ph2"])
+@pytest.mark.parametrize("column", ["vrefn", "h", "ph2e"])
 def test_missing_column(tmp_path, capsys, column):
     make_run(tmp_path / "w.txt")
     lines = (tmp_path / "w.txt").read_text().splitlines()
