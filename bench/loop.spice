@@ -201,10 +201,6 @@ vscaled_hold_loadp scaled_loadp_level 0 0
 vscaled_hold_loadn scaled_loadn_level 0 0
 
 .control
-let worst_dm = 1000
-let worst_cm = 1000
-let failures = 0
-
 * preset, then eight clock cycles, ending inside the eighth amplifying phase
 save vdda_src full_outp full_outn full_xp full_xn full_inp full_inn full_cmfb full_cmfb_gate full_loadp full_loadn
 + scaled_outp scaled_outn scaled_xp scaled_xn scaled_inp scaled_inn scaled_cmfb scaled_cmfb_gate scaled_loadp scaled_loadn
@@ -212,6 +208,8 @@ save vdda_src full_outp full_outn full_xp full_xn full_inp full_inn full_cmfb fu
 tran 0.1n 1.1u
 linearize
 set sampled = $curplot
+set wr_singlescale
+set wr_vecnames
 
 * states at the end of auto-zero (1046 ns, pse still high) and of amplification (1096 ns)
 * linearize leaves a point every 0.1 ns, so the index is the time in tenths of a nanosecond
@@ -249,141 +247,85 @@ foreach phase autozero amplify
   end
   alter vhold dc = 1
 
-  * operating point: output common mode and core saturation
+  * operating point: outputs and core devices, checked by loop.py
+  * each value is dropped after use, so a device that cannot be read leaves a line without a value
   op
   foreach ota full scaled
-    let common = (v({$ota}_outp) + v({$ota}_outn)) / 2
-    if abs(common - 0.9) > 0.02
-      echo "loop error: ota_$ota $phase output common mode $&common V, over 20 mV from vcm"
-      let failures = failures + 1
-    end
-    let least = 1
-    set weakest = none
+    set record = op_{$ota}_{$phase}.txt
+    let value = v({$ota}_outp)
+    echo outp $&value > $record
+    let value = v({$ota}_outn)
+    echo outn $&value >> $record
+    unlet value
     foreach device xm1 xm2
-      let vds = abs(@m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
-      let vdsat = abs(@m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-      if vds < vdsat + 0.05
-        echo "loop error: ota_$ota $phase $device out of saturation, vds $&vds V, vdsat $&vdsat V"
-        let failures = failures + 1
-      end
-      if vds - vdsat < least
-        let least = vds - vdsat
-        set weakest = $device
-      end
+      let vds = @m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+      let vdsat = @m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      echo {$device}_vds $&vds >> $record
+      echo {$device}_vdsat $&vdsat >> $record
+      unlet vds vdsat
     end
     foreach device xm3 xm4 xm11
-      let vds = abs(@m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds])
-      let vdsat = abs(@m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-      if vds < vdsat + 0.05
-        echo "loop error: ota_$ota $phase $device out of saturation, vds $&vds V, vdsat $&vdsat V"
-        let failures = failures + 1
-      end
-      if vds - vdsat < least
-        let least = vds - vdsat
-        set weakest = $device
-      end
+      let vds = @m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds]
+      let vdsat = @m.x{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+      echo {$device}_vds $&vds >> $record
+      echo {$device}_vdsat $&vdsat >> $record
+      unlet vds vdsat
     end
     foreach device xm5 xm6 xm7 xm8 xm9 xm10
-      let vds = abs(@m.x{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vds])
-      let vdsat = abs(@m.x{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-      if vds < vdsat + 0.05
-        echo "loop error: ota_$ota $phase $device out of saturation, vds $&vds V, vdsat $&vdsat V"
-        let failures = failures + 1
-      end
-      if vds - vdsat < least
-        let least = vds - vdsat
-        set weakest = $device
-      end
+      let vds = @m.x{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vds]
+      let vdsat = @m.x{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+      echo {$device}_vds $&vds >> $record
+      echo {$device}_vdsat $&vdsat >> $record
+      unlet vds vdsat
     end
-    echo "ota_$ota $phase: output common mode $&common V, least vds - vdsat $&least V at $weakest"
   end
 
-  * loops only where the operating point holds
-  if failures = 0
-    * differential loop: voltage, then current injection
-    foreach ota full scaled
-      alter v{$ota}_probe_p acmag = 1
-      alter v{$ota}_probe_n acmag = 1
-      alter v{$ota}_probe_n acphase = 180
-      ac dec 40 1e4 1e10
-      set voltage_plot = $curplot
-      let forward = v({$ota}_inn)
-      let returned = v({$ota}_xp)
-      alter v{$ota}_probe_p acmag = 0
-      alter v{$ota}_probe_n acmag = 0
-      alter i{$ota}_probe_p acmag = 1
-      alter i{$ota}_probe_n acmag = 1
-      alter i{$ota}_probe_n acphase = 180
-      ac dec 40 1e4 1e10
-      let current = i(v{$ota}_probe_p)
-      alter i{$ota}_probe_p acmag = 0
-      alter i{$ota}_probe_n acmag = 0
-      let gain_v = -{$voltage_plot}.returned / {$voltage_plot}.forward
-      let gain_i = -current / (1 + current)
-      let loop_gain = (gain_v * gain_i - 1) / (gain_v + gain_i + 2)
-      let loop_phase = 180 + 180 / pi * cph(loop_gain)
-      let unity_dm_{$ota}_{$phase} = -1
-      let margin_dm_{$ota}_{$phase} = -1
-      if (vdb(loop_gain)[0] > 0) & (abs(loop_phase[0] - 180) < 90)
-        meas ac unity_dm_{$ota}_{$phase} when vdb(loop_gain)=0 fall=1
-        let unity = unity_dm_{$ota}_{$phase}
-        if unity > 0
-          meas ac margin_dm_{$ota}_{$phase} find loop_phase at=$&unity
-        end
-      end
-      let margin = margin_dm_{$ota}_{$phase}
-      if margin < 0
-        echo "loop error: ota_$ota $phase differential loop gain has no unity crossing with negative feedback"
-        let failures = failures + 1
-      end
-      if margin < worst_dm
-        let worst_dm = margin
-      end
-    end
+  * differential loop: voltage, then current injection
+  foreach ota full scaled
+    alter v{$ota}_probe_p acmag = 1
+    alter v{$ota}_probe_n acmag = 1
+    alter v{$ota}_probe_n acphase = 180
+    ac dec 40 1e4 1e10
+    set voltage_plot = $curplot
+    let forward = v({$ota}_inn)
+    let returned = v({$ota}_xp)
+    alter v{$ota}_probe_p acmag = 0
+    alter v{$ota}_probe_n acmag = 0
+    alter i{$ota}_probe_p acmag = 1
+    alter i{$ota}_probe_n acmag = 1
+    alter i{$ota}_probe_n acphase = 180
+    ac dec 40 1e4 1e10
+    let current = i(v{$ota}_probe_p)
+    alter i{$ota}_probe_p acmag = 0
+    alter i{$ota}_probe_n acmag = 0
+    let gain_v = -{$voltage_plot}.returned / {$voltage_plot}.forward
+    let gain_i = -current / (1 + current)
+    let loop_gain = (gain_v * gain_i - 1) / (gain_v + gain_i + 2)
+    let loop_real = real(loop_gain)
+    let loop_imag = imag(loop_gain)
+    wrdata dm_{$ota}_{$phase}.txt loop_real loop_imag
+  end
 
-    * common-mode loop, broken between cmfb and the load gates
-    foreach ota full scaled
-      alter v{$ota}_probe_cm acmag = 1
-      ac dec 40 1e4 1e10
-      set voltage_plot = $curplot
-      let forward = v({$ota}_cmfb_gate)
-      let returned = v({$ota}_cmfb)
-      alter v{$ota}_probe_cm acmag = 0
-      alter i{$ota}_probe_cm acmag = 1
-      ac dec 40 1e4 1e10
-      let current = i(v{$ota}_probe_cm)
-      alter i{$ota}_probe_cm acmag = 0
-      let gain_v = -{$voltage_plot}.returned / {$voltage_plot}.forward
-      let gain_i = -current / (1 + current)
-      let loop_gain = (gain_v * gain_i - 1) / (gain_v + gain_i + 2)
-      let loop_phase = 180 + 180 / pi * cph(loop_gain)
-      let unity_cm_{$ota}_{$phase} = -1
-      let margin_cm_{$ota}_{$phase} = -1
-      if (vdb(loop_gain)[0] > 0) & (abs(loop_phase[0] - 180) < 90)
-        meas ac unity_cm_{$ota}_{$phase} when vdb(loop_gain)=0 fall=1
-        let unity = unity_cm_{$ota}_{$phase}
-        if unity > 0
-          meas ac margin_cm_{$ota}_{$phase} find loop_phase at=$&unity
-        end
-      end
-      let margin = margin_cm_{$ota}_{$phase}
-      if margin < 0
-        echo "loop error: ota_$ota $phase common-mode loop gain has no unity crossing with negative feedback"
-        let failures = failures + 1
-      end
-      if margin < worst_cm
-        let worst_cm = margin
-      end
-    end
+  * common-mode loop, broken between cmfb and the load gates
+  foreach ota full scaled
+    alter v{$ota}_probe_cm acmag = 1
+    ac dec 40 1e4 1e10
+    set voltage_plot = $curplot
+    let forward = v({$ota}_cmfb_gate)
+    let returned = v({$ota}_cmfb)
+    alter v{$ota}_probe_cm acmag = 0
+    alter i{$ota}_probe_cm acmag = 1
+    ac dec 40 1e4 1e10
+    let current = i(v{$ota}_probe_cm)
+    alter i{$ota}_probe_cm acmag = 0
+    let gain_v = -{$voltage_plot}.returned / {$voltage_plot}.forward
+    let gain_i = -current / (1 + current)
+    let loop_gain = (gain_v * gain_i - 1) / (gain_v + gain_i + 2)
+    let loop_real = real(loop_gain)
+    let loop_imag = imag(loop_gain)
+    wrdata cm_{$ota}_{$phase}.txt loop_real loop_imag
   end
   alter vhold dc = 0
-end
-
-if failures = 0
-  echo "pm_dm_deg = $&worst_dm"
-  echo "pm_cm_deg = $&worst_cm"
-else
-  echo "loop error: $&failures checks failed, no phase margin reported"
 end
 .endc
 .end

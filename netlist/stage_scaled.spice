@@ -35,9 +35,10 @@ xrnp bcsn vrefn selp selp_b vdda vssa sw_ref
 xrn0 bcsn vcm sel0 sel0_b vdda vssa sw_ref
 xrnn bcsn vrefp seln seln_b vdda vssa sw_ref
 
-* comparators at +Vref/4 and -Vref/4, deciding as the sample is taken
-xcmph vinp vinn vrefp vcm pse_b h h_b vdda vssa comparator
-xcmpl vinp vinn vrefn vcm pse_b l l_b vdda vssa comparator
+* comparators at +Vref/4 and -Vref/4, strobed as ps falls
+* the top plates opened on pse just before, so their kickback cannot reach the sample
+xcmph vinp vinn vrefp vcm ps_b h h_b vdda vssa comparator
+xcmpl vinp vinn vrefn vcm ps_b l l_b vdda vssa comparator
 
 * decode: selp = pa.h, seln = pa.!l, sel0 = pa.l.!h
 xdecp pa h vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_1
