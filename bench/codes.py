@@ -15,7 +15,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wave(path, names):
+def read_wave(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -27,7 +27,7 @@ def read_wave(path, names):
     if not lines:
         raise MeasureError(f"{path} is empty")
     header = lines[0][1].split()
-    wanted = ["time", *names]
+    wanted = [scale, *names]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
@@ -48,8 +48,8 @@ def read_wave(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
     columns = {name: table[:, header.index(name)] for name in wanted}
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(columns[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return columns
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from codes import MeasureError, read_wave
+
 VCM = 0.9
 COMMON_MODE_TOLERANCE = 0.02
 SATURATION_HEADROOM = 0.05
@@ -13,10 +15,6 @@ OTAS = ["full", "scaled"]
 PHASES = ["autozero", "amplify"]
 LOOPS = ["dm", "cm"]
 DEVICES = [f"xm{number}" for number in range(1, 12)]
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_values(path):
@@ -49,41 +47,11 @@ def read_values(path):
 
 def read_loop(path):
     """Frequency and complex loop gain from a wrdata file of loop_real and loop_imag."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-
-    lines = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = lines[0][1].split()
-    wanted = ["frequency", "loop_real", "loop_imag"]
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
-    if len(rows) < 2:
-        raise MeasureError(f"{path} has fewer than two rows")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    frequency = table[:, header.index("frequency")]
+    columns = read_wave(path, ["loop_real", "loop_imag"], scale="frequency")
+    frequency = columns["frequency"]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency is not positive and rising")
-    gain = table[:, header.index("loop_real")] + 1j * table[:, header.index("loop_imag")]
-    return frequency, gain
+    return frequency, columns["loop_real"] + 1j * columns["loop_imag"]
 
 
 def check_operating_point(values):
