@@ -30,31 +30,31 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Both phases are designed for 60 deg DM and 45 deg CM. The loop bench reports the worse phase.
      - ``loop`` bench, both OTAs, both phases, every corner.
-     - open
+     - met at code 4 (66.4 deg worst, ss_cold, auto-zero); code 1 open
    * - 4
      - An AC analysis of the MDAC has no DC path at the OTA inputs or the CMFB node, so the operating point can rail and the phase margin means nothing.
      - serious
      - The loop bench takes its operating point from a transient of the switched circuit, holds the capacitive nodes, breaks the loop with a Tian probe and prints no figure when an output common mode is off by more than 20 mV or a device leaves saturation.
      - ``loop`` bench operating-point checks, and a test of the measurement on a railed case.
-     - open
+     - done
    * - 5
      - A preset from one synchroniser and a logic reset from another can disagree by a cycle, so DVALID marks a preset sample. A 30 ns EN pulse could reset the logic without a preset.
      - serious
      - clkgen holds the one synchroniser. Its synchronised enable resets the logic and its preset goes to the logic. DVALID travels with stage one's bits.
      - ``wake`` bench with EN inside the setup window; logic bench with EN phase sweeps and short pulses; a recorded transistor run with a 30 ns EN pulse.
-     - wake deck built; logic bench and pulse run open
+     - wake met at every corner (0.9 us); reset test runs; logic bench and pulse run open
    * - 6
      - Whole-macro runs at every corner plus faults that rerun them exceed the CI time on two cores.
      - serious
      - Faults go on short rows. The wake run ends at 2.4 us. Each bench's CPU time is recorded.
      - CPU time table in ``doc/cpu_time.md``.
-     - see the table
+     - open, 277 CPU minutes against 200
    * - 7
      - Cs to Cf mismatch was argued from the older MIM coefficient of 2.8 % over the root of the area.
      - rejected in part
      - sign-off simulates the combined models at 0.47 % over the root of the area, about 0.37 mV at 3 sigma for 400 fF.
      - ``residue_mismatch`` row; residue inputs either side of both decision levels.
-     - open
+     - met (1.47 mV worst of ten samples)
    * - 8
      - 62 dB of OTA gain gives 0.8 to 0.9 mV of residue error at full swing.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - A budget line for it; only the synchroniser sees CLK in power-down.
      - ``powerdown`` row with CLK at 10 MHz.
-     - deck built
+     - open, 7.7 uA at ss_cold and 85 C
    * - 10
      - A free aperture fit on a coherent tone absorbs a whole-cycle latency error.
      - minor
@@ -84,10 +84,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - A preset of three cycles, 0.95 us in total; 120 uA for the drivers.
      - ``wake`` and ``wake_stretch`` rows; ``power`` row.
-     - open
+     - met (0.9 us, 1.69 mW without the logic)
    * - 13
      - Ramp levels at codes 4, 12, ... 252 all end in binary 100, so stage 6 and the flash always see the same input and a dead stage-6 comparator passes unseen.
      - serious
      - The ramp run adds eight conversions one LSB apart (codes 120 to 127), counted in the same figure.
      - ``ramp`` bench, 40 conversions, every corner.
-     - deck built
+     - met at every corner

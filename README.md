@@ -15,12 +15,25 @@ The instant-on wake sets the design apart. In power-down every bias line is clam
 
 ## Results
 
-Every figure below is on transistors, from the schematic netlists (no block is drawn yet), with the logic co-simulated in Icarus through d_cosim, and at trim code 4 (the trim procedure is not built yet). The run that made each figure is named in the last column.
+Every figure below was made by the CI run of commit 91a73bf on 2026-12-20 (`bash .ci/run` in a fresh clone, `signoff run signoff/adc.toml`, verdict SIGNOFF FAIL on the power-down row, which is now listed as open). All are on transistors from the schematic netlists, since no block is drawn yet, with the logic co-simulated in Icarus through d_cosim and the trim at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). The power-down row runs each corner at 85 C.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.654 LSB | | | met |
+| power while converting | 6 mW | 1.685 mW | | | met, logic not counted |
+| ramp, worst code error of 40 conversions | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | met |
+| wake, enable to first correct code, either CMFB start | 2 us | 0.900 us | 0.900 us | 0.900 us | met |
+| wake_stretch | 1 us | 0.900 us | 0.900 us | 0.900 us | met (stretch) |
+| residue, stage one at the end of amplification | 2 mV | 0.680 mV | 0.543 mV | 1.011 mV | met |
+| residue_mismatch, worst of ten samples | 2 mV | 1.466 mV | | | met |
+| powerdown, every pin, 85 C | 5 uA | 0.845 uA | 7.737 uA | 4.394 uA | not met |
+| stability_dm, worst OTA and phase | 60 deg | 78.09 deg | 66.38 deg | 78.56 deg | met |
+| stability_cm, worst OTA and phase | 45 deg | 92.00 deg | 93.77 deg | 91.73 deg | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| model_dnl, model_sndr, model_agreement | | | | | model not built |
+| logic_bench, flow_violations, flow_setup, flow_hold | | | | | bench and flow not built |
 
-Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints.
+The convert run also fits an aperture delay of 0.8 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all. Its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`.
 
 ## Usage
 
