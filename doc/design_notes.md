@@ -40,3 +40,4 @@ Each entry is a design failure met while building odile-stage, with its cause an
 
 1. The first residue run showed 12 mV of error. Stage one's output was read 0.5 ns before ph2 fell, and stage two's comparators, strobed on ph2e about 0.8 ns before that, had already kicked the node by several millivolts. Two changes followed. The residue now counts as stage two takes it, 0.2 ns before ph2e falls. Each stage's comparators strobe on its late sampling phase (ps) instead of the early one, so they kick only after the top plates have opened and the sample is fixed. The residue at tt is then within 0.7 mV of ideal and stays flat through the ph2e edge.
 2. The residue bench took 14 CPU minutes per simulated microsecond. ngspice's default step ceiling equals the print step (0.1 ns), and the sparse solver spent most of its time factoring a matrix of about 10,000 equations. KLU and a 0.5 ns print step brought the stage bench to about 1.7 and the whole macro to about 4.6 to 7 CPU minutes per microsecond.
+3. The power-down current at ss_cold and 85 C came out at 7.74 uA against 5 uA, almost all of it from VDDD, while tt gave 0.84 uA and ff_hot 4.39 uA. An operating point with every device current saved shows 7.4 uA in the twelve dlygate4sd3 cells of clkgen's phase chains. Their inputs sit high in power-down, and each cell then leaks 0.62 uA through the off hvt PMOS on its third node (W 0.42, L 0.5, Vgs 0, Vds -1.71 V) in the kit's ss model at 85 C. Holding the chain inputs low in power-down, or another delay element, should remove it. The row stays open until that change is made and run. The same operating point needs gmin stepping and leaves the comparator SR latches in arbitrary states, since the comparators see no clock edge while the phases are held; that draws current only at the first instants of the run.
