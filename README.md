@@ -15,7 +15,7 @@ The instant-on wake sets the design apart. In power-down every bias line is clam
 
 ## Results
 
-Every figure below was made by the CI run of commit 91a73bf on 2026-12-20 (`bash .ci/run` in a fresh clone, `signoff run signoff/adc.toml`, verdict SIGNOFF FAIL on the power-down row, which is now listed as open). All are on transistors from the schematic netlists, since no block is drawn yet, with the logic co-simulated in Icarus through d_cosim and the trim at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). The power-down row runs each corner at 85 C.
+Every figure below was made by the CI run of commit b401578 on 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 40.7 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN). The CI run of commit 91a73bf gave the same figures. All are on transistors from the schematic netlists, since no block is drawn yet, with the logic co-simulated in Icarus through d_cosim and the trim at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). The power-down row runs each corner at 85 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
