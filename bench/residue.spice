@@ -49,7 +49,7 @@ rinp srcp inp 50
 rinn srcn inn 50
 
 * stage one with its own clocks and bias, loaded by stage two, which stage three loads
-xclkgen clk en ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b preset preset_b ensync vddd vssd clkgen
+xclkgen clk en ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b preset preset_b ensync logic_clk vddd vssd clkgen
 xbias ibias en trim0 trim1 trim2 vbn vbcn vbcp vbp vcmref vdda vssa bias
 xstage1 inp inn r1p r1n vrefp vrefn vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b
 + preset preset_b vbn vbcn vbcp vbp vcmref s1_h s1_l vdda vssa vddd vssd stage_full

@@ -3,7 +3,7 @@
 .subckt adc_top inp inn vrefp vrefn vcm ibias clk en trim0 trim1 trim2
 + d0 d1 d2 d3 d4 d5 d6 d7 dvalid vdda vddd vssa vssd
 
-xclkgen clk en ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b preset preset_b ensync vddd vssd clkgen
+xclkgen clk en ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b preset preset_b ensync logic_clk vddd vssd clkgen
 xbias ibias en trim0 trim1 trim2 vbn vbcn vbcp vbp vcmref vdda vssa bias
 
 * odd stages sample in ph1, even stages in ph2
@@ -40,7 +40,7 @@ xbuf_f_lo f_lo vssd vssd vddd vddd f_lo_buf sky130_fd_sc_hd__buf_2
 xbuf_f_mid f_mid vssd vssd vddd vddd f_mid_buf sky130_fd_sc_hd__buf_2
 xbuf_f_hi f_hi vssd vssd vddd vddd f_hi_buf sky130_fd_sc_hd__buf_2
 
-xlogic clk ensync preset s1_h_buf s1_l_buf s2_h_buf s2_l_buf s3_h_buf s3_l_buf s4_h_buf s4_l_buf s5_h_buf s5_l_buf s6_h_buf s6_l_buf f_lo_buf f_mid_buf f_hi_buf d0 d1 d2 d3 d4 d5 d6 d7 dvalid vddd vssd logic_cosim
+xlogic logic_clk ensync preset s1_h_buf s1_l_buf s2_h_buf s2_l_buf s3_h_buf s3_l_buf s4_h_buf s4_l_buf s5_h_buf s5_l_buf s6_h_buf s6_l_buf f_lo_buf f_mid_buf f_hi_buf d0 d1 d2 d3 d4 d5 d6 d7 dvalid vddd vssd logic_cosim
 
 * estimated wire loads
 cwr1p r1p vssa 10f
@@ -65,6 +65,7 @@ cwph2e ph2e vssd 50f
 cwph2e_b ph2e_b vssd 50f
 cwpreset preset vssd 50f
 cwpreset_b preset_b vssd 50f
+cwlogic_clk logic_clk vssd 30f
 cwvbn vbn vssa 30f
 cwvbcn vbcn vssa 30f
 cwvbcp vbcp vssa 30f

@@ -13,6 +13,7 @@ T {non-overlap, four delay cells from the complement output} -100 940 0 0 0.2 0.
 T {drivers, inv_16 with clkinv_16 balances the edges into 1 pF} -100 1340 0 0 0.2 0.2 {}
 T {inv_8 with clkinv_8 into 0.5 pF} -100 1740 0 0 0.2 0.2 {}
 T {preset_n is active low, so its short chain gives preset_b} -100 2140 0 0 0.2 0.2 {}
+T {logic clock, buffered off gclk so the logic's clock pins do not slow the phases} 1100 -100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -400 -140 0 0 {name=p3 lab=ph1}
@@ -26,6 +27,7 @@ C {devices/opin.sym} -400 70 0 0 {name=p10 lab=ph2e_b}
 C {devices/opin.sym} -400 100 0 0 {name=p11 lab=preset}
 C {devices/opin.sym} -400 130 0 0 {name=p12 lab=preset_b}
 C {devices/opin.sym} -400 160 0 0 {name=p13 lab=ensync}
+C {devices/opin.sym} -400 250 0 0 {name=p16 lab=logic_clk}
 C {devices/iopin.sym} -400 190 0 0 {name=p14 lab=vddd}
 C {devices/iopin.sym} -400 220 0 0 {name=p15 lab=vssd}
 C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=xsync1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
@@ -233,3 +235,6 @@ C {devices/lab_pin.sym} 440 2300 0 1 {name=l141 lab=preset}
 C {sky130_stdcells/clkinv_8.sym} 600 2300 0 0 {name=xpreset_out2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 2300 0 0 {name=l142 lab=preset_drive2}
 C {devices/lab_pin.sym} 640 2300 0 1 {name=l143 lab=preset}
+C {sky130_stdcells/clkbuf_4.sym} 1200 0 0 0 {name=xlogic_clk VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 0 0 0 {name=l90 lab=gclk}
+C {devices/lab_pin.sym} 1240 0 0 1 {name=l91 lab=logic_clk}
