@@ -202,10 +202,19 @@ vscaled_hold_loadn scaled_loadn_level 0 0
 
 .control
 * preset, then eight clock cycles, ending inside the eighth amplifying phase
+* a failed analysis leaves the previous plot current, so every analysis starts
+* from an empty plot and the run stops when no new plot replaced it
 save vdda_src full_outp full_outn full_xp full_xn full_inp full_inn full_cmfb full_cmfb_gate full_loadp full_loadn
 + scaled_outp scaled_outn scaled_xp scaled_xn scaled_inp scaled_inn scaled_cmfb scaled_cmfb_gate scaled_loadp scaled_loadn
 + vfull_probe_p#branch vfull_probe_cm#branch vscaled_probe_p#branch vscaled_probe_cm#branch
+setplot new
+set before = $curplot
 tran 0.1n 1.1u
+strcmp unchanged $curplot $before
+if $unchanged = 0
+  echo "loop: the transient failed, no new plot"
+  quit 1
+end
 linearize
 set sampled = $curplot
 set wr_singlescale
@@ -249,7 +258,14 @@ foreach phase autozero amplify
 
   * operating point: outputs and core devices, checked by loop.py
   * each value is dropped after use, so a device that cannot be read leaves a line without a value
+  setplot new
+  set before = $curplot
   op
+  strcmp unchanged $curplot $before
+  if $unchanged = 0
+    echo "loop: an operating point failed, no new plot"
+    quit 1
+  end
   foreach ota full scaled
     set record = op_{$ota}_{$phase}.txt
     let value = v({$ota}_outp)
@@ -285,7 +301,14 @@ foreach phase autozero amplify
     alter v{$ota}_probe_p acmag = 1
     alter v{$ota}_probe_n acmag = 1
     alter v{$ota}_probe_n acphase = 180
+    setplot new
+    set before = $curplot
     ac dec 40 1e4 1e10
+    strcmp unchanged $curplot $before
+    if $unchanged = 0
+      echo "loop: an ac analysis failed, no new plot"
+      quit 1
+    end
     set voltage_plot = $curplot
     let forward = v({$ota}_inn)
     let returned = v({$ota}_xp)
@@ -294,7 +317,14 @@ foreach phase autozero amplify
     alter i{$ota}_probe_p acmag = 1
     alter i{$ota}_probe_n acmag = 1
     alter i{$ota}_probe_n acphase = 180
+    setplot new
+    set before = $curplot
     ac dec 40 1e4 1e10
+    strcmp unchanged $curplot $before
+    if $unchanged = 0
+      echo "loop: an ac analysis failed, no new plot"
+      quit 1
+    end
     let current = i(v{$ota}_probe_p)
     alter i{$ota}_probe_p acmag = 0
     alter i{$ota}_probe_n acmag = 0
@@ -309,13 +339,27 @@ foreach phase autozero amplify
   * common-mode loop, broken between cmfb and the load gates
   foreach ota full scaled
     alter v{$ota}_probe_cm acmag = 1
+    setplot new
+    set before = $curplot
     ac dec 40 1e4 1e10
+    strcmp unchanged $curplot $before
+    if $unchanged = 0
+      echo "loop: an ac analysis failed, no new plot"
+      quit 1
+    end
     set voltage_plot = $curplot
     let forward = v({$ota}_cmfb_gate)
     let returned = v({$ota}_cmfb)
     alter v{$ota}_probe_cm acmag = 0
     alter i{$ota}_probe_cm acmag = 1
+    setplot new
+    set before = $curplot
     ac dec 40 1e4 1e10
+    strcmp unchanged $curplot $before
+    if $unchanged = 0
+      echo "loop: an ac analysis failed, no new plot"
+      quit 1
+    end
     let current = i(v{$ota}_probe_cm)
     alter i{$ota}_probe_cm acmag = 0
     let gain_v = -{$voltage_plot}.returned / {$voltage_plot}.forward
