@@ -12,11 +12,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all deps views netlists typical test check clean
+.PHONY: all deps views netlists split typical test check clean
 
 all: views typical
 
-views: netlists cosim
+views: netlists cosim split
+
+# the power-down bench draws each block's current through its own source
+split: $(BUILD)/powerdown/adc_top_split.spice
+
+$(BUILD)/powerdown/adc_top_split.spice: netlist/adc_top.spice bench/split_supplies.py
+	@mkdir -p $(@D)
+	$(PYTHON) bench/split_supplies.py $< adc_top $@ --measures $(@D)/measures.spice
 
 netlists: $(NETLISTS)
 

@@ -10,8 +10,11 @@ vsrcn srcn 0 0.758398
 rinp srcp inp 50
 rinn srcn inn 50
 
+* the macro with each block's supplies and references through its own source, for the table by block
+.include $ROOT/build/powerdown/adc_top_split.spice
+.include $ROOT/build/powerdown/measures.spice
 xdut inp inn vrefp vrefn vcm ibias clk en trim0 trim1 trim2
-+ d0 d1 d2 d3 d4 d5 d6 d7 dvalid vdda vddd vssa vssd adc_top
++ d0 d1 d2 d3 d4 d5 d6 d7 dvalid vdda vddd vssa vssd adc_top_split
 * output loads
 cd0 d0 0 20f
 cd1 d1 0 20f

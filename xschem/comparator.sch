@@ -9,8 +9,8 @@ T {reference pair, half the signal pair} 360 -120 0 0 0.2 0.2 {}
 T {one long tail per input device, so the pair weights follow the tail ratio at every reference common mode} -40 140 0 0 0.2 0.2 {}
 T {reference tails 0.6 of the signal tails, trimming the threshold to 120 and 255 mV} 360 300 0 0 0.2 0.2 {}
 T {latch} -40 380 0 0 0.2 0.2 {}
-T {reset, no static current while clk is low} -40 780 0 0 0.2 0.2 {}
-T {buffers keep the latch load independent of the held state} -40 980 0 0 0.2 0.2 {}
+T {reset, no static current while clk is low. The PMOS are hvt, because they sit off across vdda while clk stays high in power-down} -40 780 0 0 0.2 0.2 {}
+T {buffers keep the latch load independent of the held state, hvt PMOS against the same leakage} -40 980 0 0 0.2 0.2 {}
 T {nor latch holds the decision through reset} -40 1180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 220 420 0 1 {name=l45 lab=vdda}
 C {devices/lab_pin.sym} 180 450 0 0 {name=l46 lab=xp}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 850 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 850 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 20 820 0 1 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} -20 850 0 0 {name=l50 lab=clk}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l51 lab=xp}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l52 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 850 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 850 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 220 820 0 1 {name=l53 lab=vdda}
 C {devices/lab_pin.sym} 180 850 0 0 {name=l54 lab=clk}
 C {devices/lab_pin.sym} 220 880 0 1 {name=l55 lab=xn}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l56 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 850 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 850 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 420 820 0 1 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 380 850 0 0 {name=l58 lab=clk}
 C {devices/lab_pin.sym} 420 880 0 1 {name=l59 lab=pp}
 C {devices/lab_pin.sym} 420 850 0 1 {name=l60 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 850 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 850 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 620 820 0 1 {name=l61 lab=vdda}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l62 lab=clk}
 C {devices/lab_pin.sym} 620 880 0 1 {name=l63 lab=pn}
 C {devices/lab_pin.sym} 620 850 0 1 {name=l64 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1050 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 20 1100 0 1 {name=l69 lab=sp}
 C {devices/lab_pin.sym} -20 1130 0 0 {name=l70 lab=xp}
 C {devices/lab_pin.sym} 20 1160 0 1 {name=l71 lab=vssa}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l72 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1050 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1050 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
