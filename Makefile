@@ -6,13 +6,14 @@ PYTHON ?= python3
 BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# crossings and records hold runs made once outside CI and written down in doc/
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/records.toml,$(wildcard signoff/*.toml))
 
 # xschem needs its own folder under HOME, and parallel runs need undo in memory
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all deps views netlists split typical test check clean
+.PHONY: all deps views netlists split typical test check en-pulse clean
 
 all: views typical
 
@@ -55,6 +56,10 @@ check: test
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
+
+# 30 ns EN pulse on the whole macro at every corner
+en-pulse: views
+	signoff sim signoff/records.toml en_pulse --out $(BUILD)/records/en_pulse
 
 clean:
 	rm -rf $(BUILD)

@@ -169,14 +169,57 @@ def wake(path):
     print(f"t_us = {(codes.launch[first] - enable[0]) * 1e6:.3f}")
 
 
+def pulse(path):
+    wave = read_wave(path, ["clk", "ph1e", "dvalid", *[f"d{bit}" for bit in range(8)], "srcp", "srcn", "en"])
+    time = wave["time"]
+    level = 0.5 * wave["en"].max()
+    rises = crossings(time, wave["en"], level, True)
+    falls = crossings(time, wave["en"], level, False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError("EN does not rise, pulse low once and rise again")
+    codes = Codes(wave)
+    samples = sampling_edges(time, wave["ph1e"])
+    vdiff = wave["srcp"] - wave["srcn"]
+
+    # each stretch of EN high pairs its own samples with its own valid codes in order,
+    # and a code marked valid while EN is low counts as wrong
+    wrong = int(np.count_nonzero((codes.read > falls[0]) & (codes.read < rises[1])))
+    first_correct = None
+    counts = []
+    for start, stop in [(rises[0], falls[0]), (rises[1], time[-1])]:
+        inside = (codes.read > start) & (codes.read <= stop)
+        read, code, launch = codes.read[inside], codes.code[inside], codes.launch[inside]
+        taken = samples[(samples > start) & (samples <= stop)][:len(code)]
+        if len(code) == 0:
+            raise MeasureError(f"no valid code between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+        if len(taken) < len(code) or np.any(taken >= read):
+            raise MeasureError(f"more valid codes than samples after {start * 1e6:.3f} us")
+        bad = np.abs(code - ideal_code(np.interp(taken, time, vdiff))) > CORRECT_LSB
+        wrong += int(np.count_nonzero(bad))
+        counts.append(len(code))
+        if start == rises[1]:
+            misses = np.nonzero(bad)[0]
+            index = misses[-1] + 1 if len(misses) else 0
+            if index >= len(code):
+                raise MeasureError("the last valid code after the pulse is wrong")
+            first_correct = launch[index]
+
+    print(f"wrong_codes = {wrong}")
+    print(f"codes_before = {counts[0]}")
+    print(f"codes_after = {counts[1]}")
+    print(f"t_us = {(first_correct - rises[1]) * 1e6:.3f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Code error, aperture and latency, or wake time, from a wrdata file.")
+    parser = argparse.ArgumentParser(description="Code error, aperture and latency, wake time, or codes around an EN pulse, from a wrdata file.")
     modes = parser.add_subparsers(dest="mode", required=True)
     convert_mode = modes.add_parser("convert")
     convert_mode.add_argument("file")
     convert_mode.add_argument("--count", type=int, required=True)
     wake_mode = modes.add_parser("wake")
     wake_mode.add_argument("file")
+    pulse_mode = modes.add_parser("pulse")
+    pulse_mode.add_argument("file")
     args = parser.parse_args(argv)
 
     try:
@@ -184,8 +227,10 @@ def main(argv=None):
             if args.count < 1:
                 raise MeasureError("--count must be at least 1")
             convert(args.file, args.count)
-        else:
+        elif args.mode == "wake":
             wake(args.file)
+        else:
+            pulse(args.file)
     except MeasureError as error:
         print(f"codes: {error}", file=sys.stderr)
         return 1

@@ -291,3 +291,104 @@ def test_wake_counts_from_last_wrong_code(tmp_path, capsys, offsets, first):
 def test_wake_last_code_wrong_fails(tmp_path, capsys):
     wake_run(tmp_path / "w.txt", {19: 3})
     assert_fails(["wake", str(tmp_path / "w.txt")], capsys)
+
+
+# enable pulse
+
+PULSE_LOW = 1330e-9
+PULSE_HIGH = 1360e-9
+STEP = 1310e-9
+BEFORE = 200.5 / 256 - 0.5
+AFTER = 60.5 / 256 - 0.5
+
+
+def pulse_run(path, *, stale=False, offsets=None, valid_in_pulse=False, second_enable=True):
+    """Valid codes after a first wake, EN low for 30 ns, and valid codes after a second wake."""
+    stop = 2600e-9
+    rises = FIRST_RISE + PERIOD * np.arange(int((stop - FIRST_RISE) / PERIOD))
+    falls = rises + PERIOD / 2
+    clk_events = sorted([(t, VDD) for t in rises] + [(t, 0.0) for t in falls])
+
+    # phases run from the end of each preset until EN falls
+    first = falls[(falls > 500e-9) & (falls < PULSE_LOW)]
+    second = falls[falls > PULSE_HIGH + 400e-9]
+    samples = np.concatenate([first, second]) - SAMPLE_LEAD
+    ph1e_events = sorted([(t - PERIOD / 2 + 3e-9, VDD) for t in samples + SAMPLE_LEAD] + [(t, 0.0) for t in samples])
+
+    def level(t):
+        return np.where(np.asarray(t) < STEP, BEFORE, AFTER)
+
+    launches, values = [], []
+    for batch in (first - SAMPLE_LEAD, second - SAMPLE_LEAD):
+        out = batch + (LAUNCH_CYCLES - 0.5) * PERIOD + OUTPUT_DELAY + SAMPLE_LEAD
+        keep = (out + PERIOD / 2 < PULSE_LOW) if batch[0] < PULSE_LOW else (out + PERIOD / 2 < stop)
+        launches.append(out[keep])
+        values.append(quantise(level(batch[keep])))
+    if stale:
+        # a sample from before the pulse marked valid just after it
+        launches[1] = np.concatenate([[launches[1][0] - PERIOD], launches[1]])
+        values[1] = np.concatenate([[values[0][-1]], values[1]])
+    valid_events = [(launches[0][0], VDD), (PULSE_LOW + 2e-9, 0.0), (launches[1][0], VDD)]
+    if valid_in_pulse:
+        valid_events[1] = (PULSE_HIGH + 60e-9, 0.0)
+    code_events = list(zip(np.concatenate(launches), np.concatenate(values).tolist()))
+    if offsets:
+        code_events = [(t, code + offsets.get(index, 0)) for index, (t, code) in enumerate(code_events)]
+    enable_events = [(40e-9, VDD), (PULSE_LOW, 0.0)] + ([(PULSE_HIGH, VDD)] if second_enable else [])
+
+    bit_events = [[(t, VDD * ((code >> bit) & 1)) for t, code in code_events] for bit in range(8)]
+    grid = np.arange(0.0, stop, 0.5e-9)
+    extra = breakpoints(clk_events, EDGE) + breakpoints(ph1e_events, EDGE) \
+        + breakpoints(valid_events, 0.5e-9) + breakpoints(enable_events, EDGE) \
+        + [t for events in bit_events for t in breakpoints(events, 0.5e-9)]
+    times = np.unique(np.concatenate([grid, np.array(extra)]))
+    times = times[(times >= 0) & (times <= stop)]
+    columns = {"time": times,
+               "clk": ramp(times, clk_events, EDGE, 0.0),
+               "ph1e": ramp(times, ph1e_events, EDGE, 0.0),
+               "dvalid": ramp(times, valid_events, 0.5e-9, 0.0)}
+    for bit in range(8):
+        columns[f"d{bit}"] = ramp(times, bit_events[bit], 0.5e-9, 0.0)
+    columns["srcp"] = 0.9 + level(times) / 2
+    columns["srcn"] = 0.9 - level(times) / 2
+    columns["en"] = ramp(times, enable_events, EDGE, 0.0)
+    write_wave(path, columns)
+    return {"launches": launches}
+
+
+def test_pulse_clean(tmp_path, capsys):
+    info = pulse_run(tmp_path / "w.txt")
+    status, figures, _ = run(["pulse", str(tmp_path / "w.txt")], capsys)
+    assert status == 0
+    assert figures["wrong_codes"] == 0
+    assert figures["codes_before"] == len(info["launches"][0])
+    assert figures["codes_after"] == len(info["launches"][1])
+    expected = (info["launches"][1][0] - OUTPUT_DELAY - PULSE_HIGH) * 1e6
+    assert figures["t_us"] == pytest.approx(expected, abs=0.002)
+
+
+def test_pulse_stale_code_is_wrong(tmp_path, capsys):
+    pulse_run(tmp_path / "w.txt", stale=True)
+    status, figures, _ = run(["pulse", str(tmp_path / "w.txt")], capsys)
+    assert status == 0
+    assert figures["wrong_codes"] > 0
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_pulse_counts_a_wrong_code_before(tmp_path, capsys, index):
+    pulse_run(tmp_path / "w.txt", offsets={index: 2})
+    status, figures, _ = run(["pulse", str(tmp_path / "w.txt")], capsys)
+    assert status == 0
+    assert figures["wrong_codes"] == 1
+
+
+def test_pulse_valid_while_low_is_wrong(tmp_path, capsys):
+    pulse_run(tmp_path / "w.txt", valid_in_pulse=True)
+    status, figures, _ = run(["pulse", str(tmp_path / "w.txt")], capsys)
+    assert status == 0
+    assert figures["wrong_codes"] > 0
+
+
+def test_pulse_needs_second_enable(tmp_path, capsys):
+    pulse_run(tmp_path / "w.txt", second_enable=False)
+    assert_fails(["pulse", str(tmp_path / "w.txt")], capsys)
