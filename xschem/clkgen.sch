@@ -8,9 +8,9 @@ T {enable synchroniser, cleared at once by en low} -100 -100 0 0 0.2 0.2 {}
 T {clock gate, so only the synchroniser sees clk in power-down} 800 -100 0 0 0.2 0.2 {}
 T {wake sequencer, preset for three clk cycles} -100 120 0 0 0.2 0.2 {}
 T {phase requests, each waits for the other phase to be low} -100 320 0 0 0.2 0.2 {}
-T {early-phase lead, two delay cells of flat corner spread} -100 540 0 0 0.2 0.2 {}
-T {non-overlap, four delay cells from the complement output} -100 940 0 0 0.2 0.2 {}
-T {drivers, inv_16 with clkinv_16 balances the edges into 1 pF} -100 1340 0 0 0.2 0.2 {}
+T {early-phase lead, two clkdlybuf4s50 for a gap of 0.70 to 1.20 ns. Its hvt devices of L 0.5 um pass the model check at every corner, where dlygate4sd3 fails it at ss and runs fast} -100 540 0 0 0.2 0.2 {}
+T {non-overlap, four clkdlybuf4s50 from the complement output, the cell with the least corner spread (1.8 times). The clkdlybuf4s15 adds 0.1 ns to lift the fast end above 1.5 ns without pushing ss past 5 ns} -100 940 0 0 0.2 0.2 {}
+T {drivers, inv_16 with clkinv_16 balances the edges into 1 pF. nand2_2 and inv_2 ahead of them cut the lag of the complement lines, which counts twice in the non-overlap window} -100 1340 0 0 0.2 0.2 {}
 T {inv_8 with clkinv_8 into 0.5 pF} -100 1740 0 0 0.2 0.2 {}
 T {preset_n is active low, so its short chain gives preset_b} -100 2140 0 0 0.2 0.2 {}
 T {logic clock, buffered off gclk so the logic's clock pins do not slow the phases} 1100 -100 0 0 0.2 0.2 {}
@@ -80,23 +80,23 @@ C {devices/lab_pin.sym} 540 360 0 0 {name=l36 lab=gclk_b}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l37 lab=run}
 C {devices/lab_pin.sym} 540 440 0 0 {name=l38 lab=ph1_done}
 C {devices/lab_pin.sym} 660 400 0 1 {name=l39 lab=ph2_n}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 600 0 0 {name=xlead1a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 600 0 0 {name=xlead1a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 600 0 0 {name=l40 lab=ph1_n}
 C {devices/lab_pin.sym} 40 600 0 1 {name=l41 lab=ph1_n_delay}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 600 0 0 {name=xlead1b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 600 0 0 {name=xlead1b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 600 0 0 {name=l42 lab=ph1_n_delay}
 C {devices/lab_pin.sym} 240 600 0 1 {name=l43 lab=ph1_n_delayed}
-C {sky130_stdcells/dlygate4sd3_1.sym} 400 600 0 0 {name=xlead2a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 600 0 0 {name=xlead2a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 600 0 0 {name=l44 lab=ph2_n}
 C {devices/lab_pin.sym} 440 600 0 1 {name=l45 lab=ph2_n_delay}
-C {sky130_stdcells/dlygate4sd3_1.sym} 600 600 0 0 {name=xlead2b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 600 600 0 0 {name=xlead2b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 600 0 0 {name=l46 lab=ph2_n_delay}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l47 lab=ph2_n_delayed}
-C {sky130_stdcells/nand2_1.sym} 0 800 0 0 {name=xlate1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 0 800 0 0 {name=xlate1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -60 780 0 0 {name=l48 lab=ph1_n}
 C {devices/lab_pin.sym} -60 820 0 0 {name=l49 lab=ph1_n_delayed}
 C {devices/lab_pin.sym} 60 800 0 1 {name=l50 lab=ph1_late}
-C {sky130_stdcells/nand2_1.sym} 300 800 0 0 {name=xlate2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 300 800 0 0 {name=xlate2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 780 0 0 {name=l51 lab=ph2_n}
 C {devices/lab_pin.sym} 240 820 0 0 {name=l52 lab=ph2_n_delayed}
 C {devices/lab_pin.sym} 360 800 0 1 {name=l53 lab=ph2_late}
@@ -106,30 +106,30 @@ C {devices/lab_pin.sym} 640 800 0 1 {name=l55 lab=ph1_early}
 C {sky130_stdcells/inv_1.sym} 800 800 0 0 {name=xearly2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 800 0 0 {name=l56 lab=ph2_n}
 C {devices/lab_pin.sym} 840 800 0 1 {name=l57 lab=ph2_early}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1000 0 0 {name=xwait1a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1000 0 0 {name=xwait1a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1000 0 0 {name=l58 lab=ph1_b}
 C {devices/lab_pin.sym} 40 1000 0 1 {name=l59 lab=ph1_wait1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 1000 0 0 {name=xwait1b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 1000 0 0 {name=xwait1b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 1000 0 0 {name=l60 lab=ph1_wait1}
 C {devices/lab_pin.sym} 240 1000 0 1 {name=l61 lab=ph1_wait2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 400 1000 0 0 {name=xwait1c VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 1000 0 0 {name=xwait1c VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 1000 0 0 {name=l62 lab=ph1_wait2}
 C {devices/lab_pin.sym} 440 1000 0 1 {name=l63 lab=ph1_wait3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 600 1000 0 0 {name=xwait1d VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 600 1000 0 0 {name=xwait1d VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 1000 0 0 {name=l64 lab=ph1_wait3}
-C {devices/lab_pin.sym} 640 1000 0 1 {name=l65 lab=ph1_done}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1200 0 0 {name=xwait2a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 640 1000 0 1 {name=l65 lab=ph1_wait4}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1200 0 0 {name=xwait2a VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1200 0 0 {name=l66 lab=ph2_b}
 C {devices/lab_pin.sym} 40 1200 0 1 {name=l67 lab=ph2_wait1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 1200 0 0 {name=xwait2b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 1200 0 0 {name=xwait2b VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 1200 0 0 {name=l68 lab=ph2_wait1}
 C {devices/lab_pin.sym} 240 1200 0 1 {name=l69 lab=ph2_wait2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 400 1200 0 0 {name=xwait2c VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 1200 0 0 {name=xwait2c VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 1200 0 0 {name=l70 lab=ph2_wait2}
 C {devices/lab_pin.sym} 440 1200 0 1 {name=l71 lab=ph2_wait3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 600 1200 0 0 {name=xwait2d VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 600 1200 0 0 {name=xwait2d VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 1200 0 0 {name=l72 lab=ph2_wait3}
-C {devices/lab_pin.sym} 640 1200 0 1 {name=l73 lab=ph2_done}
+C {devices/lab_pin.sym} 640 1200 0 1 {name=l73 lab=ph2_wait4}
 C {sky130_stdcells/inv_4.sym} 0 1400 0 0 {name=xph1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1400 0 0 {name=l74 lab=ph1_late}
 C {devices/lab_pin.sym} 40 1400 0 1 {name=l75 lab=ph1_drive}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 240 1400 0 1 {name=l77 lab=ph1}
 C {sky130_stdcells/clkinv_16.sym} 400 1400 0 0 {name=xph1_out2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 1400 0 0 {name=l78 lab=ph1_drive}
 C {devices/lab_pin.sym} 440 1400 0 1 {name=l79 lab=ph1}
-C {sky130_stdcells/inv_1.sym} 0 1500 0 0 {name=xph1_b1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 0 1500 0 0 {name=xph1_b1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1500 0 0 {name=l80 lab=ph1_late}
 C {devices/lab_pin.sym} 40 1500 0 1 {name=l81 lab=ph1_b_drive1}
 C {sky130_stdcells/inv_4.sym} 200 1500 0 0 {name=xph1_b2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 240 1600 0 1 {name=l91 lab=ph2}
 C {sky130_stdcells/clkinv_16.sym} 400 1600 0 0 {name=xph2_out2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 1600 0 0 {name=l92 lab=ph2_drive}
 C {devices/lab_pin.sym} 440 1600 0 1 {name=l93 lab=ph2}
-C {sky130_stdcells/inv_1.sym} 0 1700 0 0 {name=xph2_b1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 0 1700 0 0 {name=xph2_b1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1700 0 0 {name=l94 lab=ph2_late}
 C {devices/lab_pin.sym} 40 1700 0 1 {name=l95 lab=ph2_b_drive1}
 C {sky130_stdcells/inv_4.sym} 200 1700 0 0 {name=xph2_b2 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
@@ -236,5 +236,11 @@ C {sky130_stdcells/clkinv_8.sym} 600 2300 0 0 {name=xpreset_out2 VGND=vssd VNB=v
 C {devices/lab_pin.sym} 560 2300 0 0 {name=l142 lab=preset_drive2}
 C {devices/lab_pin.sym} 640 2300 0 1 {name=l143 lab=preset}
 C {sky130_stdcells/clkbuf_4.sym} 1200 0 0 0 {name=xlogic_clk VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l90 lab=gclk}
-C {devices/lab_pin.sym} 1240 0 0 1 {name=l91 lab=logic_clk}
+C {devices/lab_pin.sym} 1160 0 0 0 {name=l148 lab=gclk}
+C {devices/lab_pin.sym} 1240 0 0 1 {name=l149 lab=logic_clk}
+C {sky130_stdcells/clkdlybuf4s15_1.sym} 800 1000 0 0 {name=xwait1e VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 1000 0 0 {name=l144 lab=ph1_wait4}
+C {devices/lab_pin.sym} 840 1000 0 1 {name=l145 lab=ph1_done}
+C {sky130_stdcells/clkdlybuf4s15_1.sym} 800 1200 0 0 {name=xwait2e VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 1200 0 0 {name=l146 lab=ph2_wait4}
+C {devices/lab_pin.sym} 840 1200 0 1 {name=l147 lab=ph2_done}

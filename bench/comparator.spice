@@ -1,0 +1,223 @@
+odile-stage comparator: thresholds and decision time of stage one's two comparators with their decode
+
+* the slow ramps read the threshold only with tight tolerances and a bounded step
+.option klu reltol=1e-5 vntol=1e-8
+
+* ramp_on selects the threshold ramps (1) or the overdrive steps (0)
+.param ramp_on = 1
+.param ramp_step = 2m
+.param ramp_count = 40
+.param low_start = -0.165
+.param high_start = 0.085
+.param threshold_low = -0.125
+.param threshold_high = 0.125
+.param overdrive_big = 10m
+.param overdrive_small = 1m
+
+* strobes at strobe_first + k period
+* each ramp starts with ten lead-in strobes of 5 mV, because the tail nodes float during reset and
+* remember the jump between the ramps, which moves the next threshold by more than 12 mV at ff
+.param strobe_first = 51.5n
+.param period = 100n
+.param lead = 10
+.param lead_step = 5m
+.param second = {lead + ramp_count + 1}
+.param low_end = {low_start + ramp_count * ramp_step}
+.param high_end = {high_start + ramp_count * ramp_step}
+.param low_lead = {low_start - lead * lead_step}
+.param high_lead = {high_start - lead * lead_step}
+.param ramp_p1 = {strobe_first + lead * period}
+.param ramp_p2 = {strobe_first + (lead + ramp_count) * period}
+.param ramp_p3 = {strobe_first + (second - 1) * period + 75n}
+.param ramp_p4 = {strobe_first + second * period}
+.param ramp_p5 = {strobe_first + (second + lead) * period}
+.param ramp_p6 = {strobe_first + (second + lead + ramp_count) * period}
+
+* supplies, references and common mode as in the fixture
+vvdda vdda_src 0 {vdd}
+rvdda vdda_src vdda 0.5
+vvddd vddd_src 0 {vdd}
+rvddd vddd_src vddd 0.5
+vvssa vssa 0 0
+vvssd vssd 0 0
+vvrefp vrefp_src 0 1.15
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 0.65
+rvrefn vrefn_src vrefn 50
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 50
+
+* strobe as stage one's ps_b, which rises as stage one's sampling phase ends
+vps_b ps_b_src 0 pulse(0 {vdd} 51n 1n 1n 49n 100n)
+rps_b ps_b_src ps_b 50
+
+* amplifying phase held on, so the decode follows the latch at once
+vpa pa_src 0 {vdd}
+rpa pa_src pa 50
+vpa_b pa_b_src 0 0
+rpa_b pa_b_src pa_b 50
+
+* differential input around 0.9 V, each side through 50 ohm
+* ramps: the low threshold, then the high one, one ramp_step per strobe after the lead-in
+vrampp srcp stepp pwl(0 {ramp_on * low_lead / 2} {strobe_first} {ramp_on * low_lead / 2}
++ {ramp_p1} {ramp_on * low_start / 2} {ramp_p2} {ramp_on * low_end / 2} {ramp_p3} {ramp_on * low_end / 2}
++ {ramp_p3 + 1n} {ramp_on * high_lead / 2} {ramp_p4} {ramp_on * high_lead / 2}
++ {ramp_p5} {ramp_on * high_start / 2} {ramp_p6} {ramp_on * high_end / 2})
+vrampn srcn stepn pwl(0 {-ramp_on * low_lead / 2} {strobe_first} {-ramp_on * low_lead / 2}
++ {ramp_p1} {-ramp_on * low_start / 2} {ramp_p2} {-ramp_on * low_end / 2} {ramp_p3} {-ramp_on * low_end / 2}
++ {ramp_p3 + 1n} {-ramp_on * high_lead / 2} {ramp_p4} {-ramp_on * high_lead / 2}
++ {ramp_p5} {-ramp_on * high_start / 2} {ramp_p6} {-ramp_on * high_end / 2})
+
+* steps: each comparator flips both ways at 10 mV, then at 1 mV from its measured threshold
+* the first two strobes and the one after the jump between the comparators flip nothing, so that no
+* decision rests on the operating point or on the tail memory of the jump
+.param step_on = {1 - ramp_on}
+.param level0 = {step_on * (threshold_high - overdrive_big) / 2}
+.param level1 = {step_on * (threshold_high + overdrive_big) / 2}
+.param level3 = {step_on * (threshold_high - overdrive_small) / 2}
+.param level4 = {step_on * (threshold_high + overdrive_small) / 2}
+.param level6 = {step_on * (threshold_low + overdrive_big) / 2}
+.param level8 = {step_on * (threshold_low - overdrive_big) / 2}
+.param level10 = {step_on * (threshold_low + overdrive_small) / 2}
+.param level11 = {step_on * (threshold_low - overdrive_small) / 2}
+vstepp stepp cmp pwl(0 {level0}
++ 226n {level0} 227n {level1} 326n {level1} 327n {level0} 426n {level0} 427n {level3}
++ 526n {level3} 527n {level4} 626n {level4} 627n {level3} 726n {level3} 727n {level6}
++ 926n {level6} 927n {level8} 1026n {level8} 1027n {level6} 1126n {level6} 1127n {level10}
++ 1226n {level10} 1227n {level11} 1326n {level11} 1327n {level10})
+vstepn stepn cmn pwl(0 {-level0}
++ 226n {-level0} 227n {-level1} 326n {-level1} 327n {-level0} 426n {-level0} 427n {-level3}
++ 526n {-level3} 527n {-level4} 626n {-level4} 627n {-level3} 726n {-level3} 727n {-level6}
++ 926n {-level6} 927n {-level8} 1026n {-level8} 1027n {-level6} 1126n {-level6} 1127n {-level10}
++ 1226n {-level10} 1227n {-level11} 1326n {-level11} 1327n {-level10})
+vcmp cmp 0 0.9
+vcmn cmn 0 0.9
+rinp srcp vinp 50
+rinn srcn vinn 50
+
+* stage one's comparators at +Vref/4 and -Vref/4
+xcmph vinp vinn vrefp vcm ps_b h h_b vdda vssa comparator
+xcmpl vinp vinn vrefn vcm ps_b l l_b vdda vssa comparator
+
+* decode: selp = pa.h, seln = pa.!l, sel0 = pa.l.!h
+xdecp pa h vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_1
+xdecpi selp_b vssd vssd vddd vddd selp sky130_fd_sc_hd__inv_2
+xdecn l pa_b vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_1
+xdecni seln vssd vssd vddd vddd seln_b sky130_fd_sc_hd__inv_2
+xdec0 pa l h_b vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_1
+xdec0i sel0_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__inv_2
+
+* reference switches of both sides load the decode
+xrpp bcsp vrefp selp selp_b vdda vssa sw_ref
+xrp0 bcsp vcm sel0 sel0_b vdda vssa sw_ref
+xrpn bcsp vrefn seln seln_b vdda vssa sw_ref
+xrnp bcsn vrefn selp selp_b vdda vssa sw_ref
+xrn0 bcsn vcm sel0 sel0_b vdda vssa sw_ref
+xrnn bcsn vrefp seln seln_b vdda vssa sw_ref
+cbcsp bcsp vssa 400f
+cbcsn bcsn vssa 400f
+
+* estimated wire loads as in stage_full
+cwh h vssa 3f
+cwl l vssa 3f
+cwsp selp vssa 3f
+cwsn seln vssa 3f
+cws0 sel0 vssa 3f
+
+.control
+save ps_b h l selp selp_b seln seln_b sel0 sel0_b vddd_src
+let strobe_first = 51.5n
+let period = 100n
+let lead = 10
+let threshold_low = -0.125
+let threshold_high = 0.125
+let valid = 1
+
+* coarse ramps of 2 mV over 80 mV, then fine ramps of 0.1 mV over 4 mV
+* a threshold is the midpoint of the inputs at the strobe that flips the decision and at the one before
+foreach pass 1 2
+  if $pass = 1
+    let step = 2m
+  else
+    let step = 0.1m
+  end
+  let count = 40
+  let second = lead + count + 1
+  let low_start = threshold_low - count * step / 2
+  let high_start = threshold_high - count * step / 2
+  alterparam ramp_on = 1
+  alterparam ramp_step = $&step
+  alterparam ramp_count = $&count
+  alterparam low_start = $&low_start
+  alterparam high_start = $&high_start
+  reset
+  let ramp_end = strobe_first + (second + lead + count) * period + 10n
+  let high_from = strobe_first + second * period - 10n
+  tran 0.5n $&ramp_end 0 0.5n
+  let mid = 0.5 * v(vddd_src)[0]
+  meas tran flip_low when v(l)=$&mid rise=1 from=70n
+  meas tran flip_high when v(h)=$&mid rise=1 from=$&high_from
+  let strobe_low = floor((flip_low - strobe_first) / period) - lead
+  let strobe_high = floor((flip_high - strobe_first) / period) - second - lead
+  if strobe_low < 1 | strobe_low > count | strobe_high < 1 | strobe_high > count
+    echo "error: a threshold lies outside ramp $pass"
+    let valid = 0
+  end
+  let threshold_low = low_start + (strobe_low - 0.5) * step
+  let threshold_high = high_start + (strobe_high - 0.5) * step
+end
+
+* overdrive steps from the measured thresholds
+alterparam ramp_on = 0
+alterparam threshold_low = $&threshold_low
+alterparam threshold_high = $&threshold_high
+reset
+tran 0.5n 1400n 0 0.1n
+let mid = 0.5 * v(vddd_src)[0]
+
+* strobe to the last reference-switch gate that moves, for each flip
+let decide_big = 0
+let decide_small = 0
+foreach strobe 2 3 5 6 9 10 12 13
+  let strobe_time = strobe_first + $strobe * period
+  let strobe_from = strobe_time - 5n
+  let window_end = strobe_time + 45n
+  if $strobe < 7
+    set nets = ( selp selp_b sel0 sel0_b )
+  else
+    set nets = ( seln seln_b sel0 sel0_b )
+  end
+  meas tran strobe_at when v(ps_b)=$&mid rise=1 from=$&strobe_from
+  foreach net $nets
+    meas tran out_at when v($net)=$&mid cross=1 from=$&strobe_at to=$&window_end
+    let delay = out_at - strobe_at
+    if $strobe = 2 | $strobe = 3 | $strobe = 9 | $strobe = 10
+      if delay > decide_big
+        let decide_big = delay
+      end
+    else
+      if delay > decide_small
+        let decide_small = delay
+      end
+    end
+  end
+end
+
+let offset_high_mv = (threshold_high - 0.125) * 1e3
+let offset_low_mv = (threshold_low + 0.125) * 1e3
+let threshold_mv = abs(offset_high_mv)
+if abs(offset_low_mv) > threshold_mv
+  let threshold_mv = abs(offset_low_mv)
+end
+let t_decide10_ns = decide_big * 1e9
+let t_decide1_ns = decide_small * 1e9
+* the overdrive steps rest on the thresholds, so nothing is printed when one was not found
+if valid = 1
+  echo "threshold_mv = $&threshold_mv"
+  echo "offset_high_mv = $&offset_high_mv"
+  echo "offset_low_mv = $&offset_low_mv"
+  echo "t_decide10_ns = $&t_decide10_ns"
+  echo "t_decide1_ns = $&t_decide1_ns"
+end
+.endc
+.end
