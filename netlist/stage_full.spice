@@ -25,8 +25,10 @@ xsscfp vinp bcfp ps ps_b vdda vssa sw_sample
 xsscfn vinn bcfn ps ps_b vdda vssa sw_sample
 
 * auto-zero, opened early to fix the sample
-xazp voutp xp pse pse_b vdda vssa sw_reset
-xazn voutn xn pse pse_b vdda vssa sw_reset
+* nmos only, since the pmos of sw_reset set most of the stage-one offset through its threshold mismatch
+* w 12 for 1.3 kohm at 0.9 V at ss_cold, which keeps the auto-zero phase margin
+xazp voutp pse xp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+xazn voutn pse xn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 
 * flip-around
 xflp bcfp voutp pa pa_b vdda vssa sw_sample
@@ -52,19 +54,4 @@ xdecn l pa_b vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_1
 xdecni seln vssd vssd vddd vddd seln_b sky130_fd_sc_hd__inv_2
 xdec0 pa l h_b vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_1
 xdec0i sel0_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__inv_2
-
-* estimated wire loads
-cwxp xp vssa 5f
-cwxn xn vssa 5f
-cwbsp bcsp vssa 8f
-cwbsn bcsn vssa 8f
-cwbfp bcfp vssa 5f
-cwbfn bcfn vssa 5f
-cwop voutp vssa 10f
-cwon voutn vssa 10f
-cwh h vssa 3f
-cwl l vssa 3f
-cwsp selp vssa 3f
-cwsn seln vssa 3f
-cws0 sel0 vssa 3f
 .ends
