@@ -2,7 +2,9 @@
 * process_index and vdd come from the corner
 
 * KLU cuts the matrix factor time of the whole macro by a factor of six
-.option klu
+* Gear integration, because trapezoidal steps of 0.5 ns made a wake flop's output
+* flip at a falling clock edge in one mismatch sample and shifted the phases a cycle
+.option klu method=gear
 
 .param trim0_level = {vdd * (trim_code - 2 * floor(trim_code / 2))}
 .param trim1_level = {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}

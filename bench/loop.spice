@@ -65,14 +65,13 @@ rph2e_b ph2e_b_src ph2e_b 50
 
 * switches of one MDAC and of the next stage's sampling network
 * the next stage samples in pa, auto-zeroes in pae and amplifies in ps with its decision at 0
+* the auto-zero switches of the MDAC itself differ by stage and sit outside
 .subckt mdac_switches vinp vinn xp xn outp outn bcsp bcfp bcsn bcfn
 + loadp loadn blsp blfp blsn blfn vcm vrefp vrefn ps ps_b pse pse_b pa pa_b pae pae_b vdda vssa
 xsscp vinp bcsp ps ps_b vdda vssa sw_sample
 xsscn vinn bcsn ps ps_b vdda vssa sw_sample
 xsscfp vinp bcfp ps ps_b vdda vssa sw_sample
 xsscfn vinn bcfn ps ps_b vdda vssa sw_sample
-xazp outp xp pse pse_b vdda vssa sw_reset
-xazn outn xn pse pse_b vdda vssa sw_reset
 xflp bcfp outp pa pa_b vdda vssa sw_sample
 xfln bcfn outn pa pa_b vdda vssa sw_sample
 xrpp bcsp vrefp vssa vdda vdda vssa sw_ref
@@ -134,10 +133,12 @@ lhold inner level 1e9
 .ends
 vhold hold_on 0 0
 
-* stage 1 (full), sampling in ph1, loaded by stage 2
+* stage 1 (full), sampling in ph1, loaded by stage 2, with stage_full's NMOS auto-zero switches
 xfull_network vinp vinn full_xp full_xn full_outp full_outn full_bcsp full_bcfp full_bcsn full_bcfn
 + full_loadp full_loadn full_blsp full_blfp full_blsn full_blfn vcm vrefp vrefn
 + ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b vdda vssa mdac_switches
+xfull_azp full_outp ph1e full_xp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+xfull_azn full_outn ph1e full_xn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 xfull_capsp full_xp full_bcsp full_bcfp caps_full
 xfull_capsn full_xn full_bcsn full_bcfn caps_full
 xfull_loadp full_loadp full_blsp full_blfp caps_full
@@ -149,6 +150,8 @@ xfull full_inp full_inn full_outp full_outn vcm vbn vbcn vbcp vbp vcmref ph1 ph1
 xscaled_network vinp vinn scaled_xp scaled_xn scaled_outp scaled_outn scaled_bcsp scaled_bcfp scaled_bcsn scaled_bcfn
 + scaled_loadp scaled_loadn scaled_blsp scaled_blfp scaled_blsn scaled_blfn vcm vrefp vrefn
 + ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b vdda vssa mdac_switches
+xscaled_azp scaled_outp scaled_xp ph1e ph1e_b vdda vssa sw_reset
+xscaled_azn scaled_outn scaled_xn ph1e ph1e_b vdda vssa sw_reset
 xscaled_capsp scaled_xp scaled_bcsp scaled_bcfp caps_scaled
 xscaled_capsn scaled_xn scaled_bcsn scaled_bcfn caps_scaled
 xscaled_loadp scaled_loadp scaled_blsp scaled_blfp caps_scaled
