@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added the ramp case at the end of the table. Each finding below is stated in the project's terms, with the fix that the plan took, the test or run that covers it, and its status in this tree. Status "open" means that the covering run is not built yet or does not pass yet; every open item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. After the first cut a second review read the changed plan and the first-cut netlists, and its findings are rows 13 to 22. The two changes that the first cut made to the plan went through the same review and close the table. Each finding below is stated in the project's terms, with the fix that the plan took, the test or run that covers it, and its status in this tree. Status "open" means that the covering run is not built yet or does not pass yet; every open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Every OTA budget holds at code 1. The trim law is (8 + c)/12.
      - Recorded sweep of residue and loop at codes 1 to 7 at every corner; the model bench prints DNL and residue for every code.
-     - open
+     - codes 1, 4 and 7 met at every corner on the schematic stage_full (``doc/trim_sweep.md``); codes 2, 3, 5 and 6 and the model open
    * - 2
      - When only code 7 passes, adding one code of margin wraps TRIM[2:0] to 0.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Both phases are designed for 60 deg DM and 45 deg CM. The loop bench reports the worse phase.
      - ``loop`` bench, both OTAs, both phases, every corner.
-     - met at code 4 (66.4 deg worst, ss_cold, auto-zero); code 1 open
+     - met at code 4 (69.4 deg worst, ss_cold, auto-zero) and at code 1 (68.4 deg)
    * - 4
      - An AC analysis of the MDAC has no DC path at the OTA inputs or the CMFB node, so the operating point can rail and the phase margin means nothing.
      - serious
@@ -42,19 +42,19 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - clkgen holds the one synchroniser. Its synchronised enable resets the logic and its preset goes to the logic. DVALID travels with stage one's bits.
      - ``wake`` bench with EN inside the setup window; logic bench with EN phase sweeps and short pulses; a recorded transistor run with a 30 ns EN pulse.
-     - wake met at every corner (0.9 us); reset test runs; logic bench and pulse run open
+     - wake met at every corner (0.9 us); reset test runs; the recorded EN pulse run marks no wrong code at any corner (``doc/records.md``); logic bench open
    * - 6
      - Whole-macro runs at every corner plus faults that rerun them exceed the CI time on two cores.
      - serious
      - Faults go on short rows. The wake run ends at 2.4 us. Each bench's CPU time is recorded.
      - CPU time table in ``doc/cpu_time.md``.
-     - open, 277 CPU minutes against 200
+     - open, the whole-macro rate rose to about 12 CPU minutes per microsecond with Gear integration and the extracted stage_full (``doc/cpu_time.md``)
    * - 7
      - Cs to Cf mismatch was argued from the older MIM coefficient of 2.8 % over the root of the area.
      - rejected in part
      - sign-off simulates the combined models at 0.47 % over the root of the area, about 0.37 mV at 3 sigma for 400 fF.
      - ``residue_mismatch`` row; residue inputs either side of both decision levels.
-     - met (1.47 mV worst of ten samples)
+     - met (1.48 mV worst of ten samples, stage_full extracted)
    * - 8
      - 62 dB of OTA gain gives 0.8 to 0.9 mV of residue error at full swing.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - A budget line for it; only the synchroniser sees CLK in power-down.
      - ``powerdown`` row with CLK at 10 MHz.
-     - open, 7.7 uA at ss_cold and 85 C
+     - met (1.71 uA worst, ff_hot)
    * - 10
      - A free aperture fit on a coherent tone absorbs a whole-cycle latency error.
      - minor
@@ -84,10 +84,76 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - A preset of three cycles, 0.95 us in total; 120 uA for the drivers.
      - ``wake`` and ``wake_stretch`` rows; ``power`` row.
-     - met (0.9 us, 1.69 mW without the logic)
+     - met (0.9 us, 1.73 mW without the logic)
    * - 13
      - Ramp levels at codes 4, 12, ... 252 all end in binary 100, so stage 6 and the flash always see the same input and a dead stage-6 comparator passes unseen.
      - serious
      - The ramp run adds eight conversions one LSB apart (codes 120 to 127), counted in the same figure.
      - ``ramp`` bench, 40 conversions, every corner.
      - met at every corner
+   * - 14
+     - Power-down at ss_cold and 85 C read 7.74 uA, 7.4 uA of it in twelve dlygate4sd3 cells of clkgen. Their hvt PMOS of W 0.42 um and L 0.5 um falls in a bin of the kit's ss model whose Dsub and Pclm fail BSIM4's own parameter check, which signoff's ngspice start-up turns off. One cell draws 0.62 uA at 85 C with its input low or high, and the same bin makes the ss delay chains fast.
+     - serious
+     - No device may sit in a bin that fails the parameter check. clkgen's chains use clkdlybuf4s50_1 and clkdlybuf4s15_1.
+     - ``modelcheck`` row, every device size of the listed cells, the extracted stage_full and the kit cells in use, at every corner and at -40, 27 and 85 C; ``powerdown`` row at every corner; every ss_cold row rerun.
+     - met: modelcheck finds no failing bin among 45 sizes at any corner and temperature, and power-down reads 0.45, 0.25 and 1.71 uA at tt, ss_cold and ff_hot
+   * - 15
+     - The logic took the raw CLK pin. Its 37 flops, clocked at 10 MHz in power-down, would draw 8.6 to 9.5 uA from their clock pins once gates replace d_cosim.
+     - serious
+     - The logic takes logic_clk, clkgen's gated clock through a clkbuf_4, which stops in power-down.
+     - ``powerdown`` row with the logic as gates; reset test and ``wake`` with the new clock.
+     - reset test 0 unknown outputs; ``wake`` 0.9 us at tt with the new clock; gates open
+   * - 16
+     - Taking ota_full off the cell list once stage_full is drawn would void the loop bench and the OTA's noise run, which use ota_full alone.
+     - serious
+     - Every leaf stays listed as a schematic. Only stage_full gets a layout, and the decks drop their own copy of it.
+     - ``loop`` row at every corner with stage_full drawn.
+     - met: 78.9, 69.4 and 79.0 deg DM and 92.0, 93.8 and 91.7 deg CM with stage_full drawn
+   * - 17
+     - The cells that can replace dlygate4sd3 vary 2.2 to 2.6 times between ff_hot and ss_cold, more than the 1.5 to 4 ns non-overlap window allows. The early-to-late gap falls to about 0.3 ns at ff, -40 C and 1.89 V.
+     - serious
+     - Non-overlap 1.5 to 5 ns and an early-to-late gap of at least 0.6 ns at every corner and crossing.
+     - ``clkgen`` bench and its rows at every corner; the recorded crossings run.
+     - met: non-overlap 1.63 to 4.66 ns and gap at least 0.73 ns at the corners, 1.555 ns and 0.698 ns at the thinnest crossing
+   * - 18
+     - The trim steps upward and must test code 0 to be able to write 1, but the block runs covered codes 1 to 7 only.
+     - serious
+     - Block runs at codes 0 to 7.
+     - Model bench; pytest of the trim procedure.
+     - open, the model is not built yet
+   * - 19
+     - A late comparator decision leaves the previous reference on the bottom plates for up to 1.8 ns, about 0.13 mV of residue at ss_cold.
+     - minor
+     - Decision and decode within the shortest non-overlap at 10 mV overdrive at ss_cold, and within 3 ns at 1 mV.
+     - ``comparator`` bench and its rows at every corner.
+     - open: 1.557 ns at ss_cold against 1.5 ns, listed in ``signoff/pending``; 1.7 ns at 1 mV is met
+   * - 20
+     - Block runs with wake and eight inputs would take 25 to 30 CPU minutes per corner, too long for the model bench.
+     - minor
+     - Stage one alone with its phases from sources through 50 ohm, at most 12 CPU minutes per corner.
+     - CPU time of the model bench in ``doc/cpu_time.md``.
+     - open, the model is not built yet
+   * - 21
+     - A trim code found at ss_cold or ff_hot conditions differs from the production trim at 27 C and 1.80 V.
+     - minor
+     - make trim searches each process at 27 C and 1.80 V. CI compares the code at tt only and takes every corner's figures at its process's committed code.
+     - Model bench at tt; pytest of the trim procedure.
+     - open, the model is not built yet
+   * - 22
+     - A residue input 5 mV from a threshold can flip the model's decision, and the two residues then differ by 500 mV.
+     - minor
+     - The model's residue is judged against the decision that the transistors made.
+     - ``model_agreement`` row.
+     - open, the model is not built yet
+   * - A
+     - Change of the first cut: with the comparators strobed on the early phase, stage two's comparators kicked stage one's held output by several millivolts, and the first residue run read 12 mV.
+     - reviewed change
+     - Each stage's comparators strobe on its late sampling phase, after the top plates opened on the early one. The residue counts 0.2 ns before the next stage's early phase falls.
+     - ``residue`` and ``residue_mismatch`` rows.
+     - met: residue 1.33, 1.28 and 1.93 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.48 mV worst of ten mismatch samples
+   * - B
+     - Change of the first cut: the CM loop closed inside the OTA leaf, so no probe could break it. A stage netlist that fails to join the two new ports leaves the OTA's loads floating.
+     - reviewed change
+     - The CMFB output (cmfb) and the load gates (cmfb_gate) are separate ports of ota_full and ota_scaled, joined in the stage netlists.
+     - ``stability_cm`` row; every whole-macro row, which an unjoined port would fail.
+     - met: every whole-macro row and the CM rows pass

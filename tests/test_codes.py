@@ -51,6 +51,24 @@ def quantise(vdiff):
     return np.clip(np.floor((vdiff + 0.5) * 256), 0, 255).astype(int)
 
 
+def logic_columns(stop, clk_events, ph1e_events, valid_events, enable_events, code_events):
+    """Time grid with every edge on it, and the logic columns that the decks write."""
+    bit_events = [[(t, VDD * ((code >> bit) & 1)) for t, code in code_events] for bit in range(8)]
+    grid = np.arange(0.0, stop, 0.5e-9)
+    extra = breakpoints(clk_events, EDGE) + breakpoints(ph1e_events, EDGE) \
+        + breakpoints(valid_events, 0.5e-9) + breakpoints(enable_events, EDGE) \
+        + [t for events in bit_events for t in breakpoints(events, 0.5e-9)]
+    times = np.unique(np.concatenate([grid, np.array(extra)]))
+    times = times[(times >= 0) & (times <= stop)]
+    columns = {"time": times,
+               "clk": ramp(times, clk_events, EDGE, 0.0),
+               "ph1e": ramp(times, ph1e_events, EDGE, 0.0),
+               "dvalid": ramp(times, valid_events, 0.5e-9, 0.0)}
+    for bit in range(8):
+        columns[f"d{bit}"] = ramp(times, bit_events[bit], 0.5e-9, 0.0)
+    return times, columns
+
+
 def make_run(path, *, count=20, wake_cycle=1, aperture=0.0, tone=True, level=0.1,
              shift=0, errors=None, enable=False, codes_override=None, glitch=False):
     """A wake and `count` conversions, written as the convert and wake decks write them."""
@@ -91,20 +109,7 @@ def make_run(path, *, count=20, wake_cycle=1, aperture=0.0, tone=True, level=0.1
     valid_events = [(launches[0], VDD)]
     enable_events = [(FIRST_RISE + (wake_cycle - 2) * PERIOD + 0.4 * PERIOD, VDD)]
 
-    bit_events = [[(t, VDD * ((code >> bit) & 1)) for t, code in code_events] for bit in range(8)]
-    grid = np.arange(0.0, stop, 0.5e-9)
-    extra = breakpoints(clk_events, EDGE) + breakpoints(ph1e_events, EDGE) \
-        + breakpoints(valid_events, 0.5e-9) + breakpoints(enable_events, EDGE) \
-        + [t for events in bit_events for t in breakpoints(events, 0.5e-9)]
-    times = np.unique(np.concatenate([grid, np.array(extra)]))
-    times = times[(times >= 0) & (times <= stop)]
-
-    columns = {"time": times,
-               "clk": ramp(times, clk_events, EDGE, 0.0),
-               "ph1e": ramp(times, ph1e_events, EDGE, 0.0),
-               "dvalid": ramp(times, valid_events, 0.5e-9, 0.0)}
-    for bit in range(8):
-        columns[f"d{bit}"] = ramp(times, bit_events[bit], 0.5e-9, 0.0)
+    times, columns = logic_columns(stop, clk_events, ph1e_events, valid_events, enable_events, code_events)
     difference = vdiff(times)
     columns["srcp"] = 0.9 + difference / 2
     columns["srcn"] = 0.9 - difference / 2
@@ -336,19 +341,7 @@ def pulse_run(path, *, stale=False, offsets=None, valid_in_pulse=False, second_e
         code_events = [(t, code + offsets.get(index, 0)) for index, (t, code) in enumerate(code_events)]
     enable_events = [(40e-9, VDD), (PULSE_LOW, 0.0)] + ([(PULSE_HIGH, VDD)] if second_enable else [])
 
-    bit_events = [[(t, VDD * ((code >> bit) & 1)) for t, code in code_events] for bit in range(8)]
-    grid = np.arange(0.0, stop, 0.5e-9)
-    extra = breakpoints(clk_events, EDGE) + breakpoints(ph1e_events, EDGE) \
-        + breakpoints(valid_events, 0.5e-9) + breakpoints(enable_events, EDGE) \
-        + [t for events in bit_events for t in breakpoints(events, 0.5e-9)]
-    times = np.unique(np.concatenate([grid, np.array(extra)]))
-    times = times[(times >= 0) & (times <= stop)]
-    columns = {"time": times,
-               "clk": ramp(times, clk_events, EDGE, 0.0),
-               "ph1e": ramp(times, ph1e_events, EDGE, 0.0),
-               "dvalid": ramp(times, valid_events, 0.5e-9, 0.0)}
-    for bit in range(8):
-        columns[f"d{bit}"] = ramp(times, bit_events[bit], 0.5e-9, 0.0)
+    times, columns = logic_columns(stop, clk_events, ph1e_events, valid_events, enable_events, code_events)
     columns["srcp"] = 0.9 + level(times) / 2
     columns["srcn"] = 0.9 - level(times) / 2
     columns["en"] = ramp(times, enable_events, EDGE, 0.0)

@@ -15,36 +15,53 @@ The instant-on wake sets the design apart. In power-down every bias line is clam
 
 ## Results
 
-Every figure below was made by the CI run of commit b401578 on 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 40.7 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN). The CI run of commit 91a73bf gave the same figures. All are on transistors from the schematic netlists, since no block is drawn yet, with the logic co-simulated in Icarus through d_cosim and the trim at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). The power-down row runs each corner at 85 C.
+Every figure below was made by the CI run of commit cc24205 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 76.5 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row and in the residue rows. Every other block is simulated from its schematic, with estimated wire loads. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.654 LSB | | | met |
-| power while converting | 6 mW | 1.685 mW | | | met, logic not counted |
-| ramp, worst code error of 40 conversions | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | met |
-| wake, enable to first correct code, either CMFB start | 2 us | 0.900 us | 0.900 us | 0.900 us | met |
-| wake_stretch | 1 us | 0.900 us | 0.900 us | 0.900 us | met (stretch) |
-| residue, stage one at the end of amplification | 2 mV | 0.680 mV | 0.543 mV | 1.011 mV | met |
-| residue_mismatch, worst of ten samples | 2 mV | 1.466 mV | | | met |
-| powerdown, every pin, 85 C | 5 uA | 0.845 uA | 7.737 uA | 4.394 uA | not met |
-| stability_dm, worst OTA and phase | 60 deg | 78.09 deg | 66.38 deg | 78.56 deg | met |
-| stability_cm, worst OTA and phase | 45 deg | 92.00 deg | 93.77 deg | 91.73 deg | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
-| model_dnl, model_sndr, model_agreement | | | | | model not built |
-| logic_bench, flow_violations, flow_setup, flow_hold | | | | | bench and flow not built |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.649 LSB | | | extracted | met |
+| power while converting | 6 mW | 1.733 mW | | | extracted | met, logic not counted |
+| ramp, worst code error of 40 conversions | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | extracted | met |
+| wake, enable to first correct code, either CMFB start | 2 us | 0.900 us | 0.900 us | 0.900 us | extracted | met |
+| wake_stretch | 1 us | 0.900 us | 0.900 us | 0.900 us | extracted | met (stretch) |
+| residue, stage one at the end of amplification | 2 mV | 1.331 mV | 1.284 mV | 1.931 mV | extracted | met |
+| residue_mismatch, worst of ten samples | 2 mV | 1.483 mV | | | extracted | met |
+| powerdown, every pin, 85 C | 5 uA | 0.446 uA | 0.245 uA | 1.712 uA | extracted | met |
+| stability_dm, worst OTA and phase | 60 deg | 78.90 deg | 69.42 deg | 78.98 deg | schematic | met |
+| stability_cm, worst OTA and phase | 45 deg | 91.99 deg | 93.77 deg | 91.72 deg | schematic | met |
+| modelcheck, sizes in a failing model bin, at -40, 27 and 85 C | 0 | 0 | 0 | 0 | schematic and extracted | met |
+| clkgen non-overlap, shortest and longest | 1.5 to 5 ns | 2.115 to 3.473 ns | 2.993 to 4.662 ns | 1.626 to 2.813 ns | schematic | met |
+| clkgen early-to-late gap | 0.6 ns | 0.905 ns | 1.175 ns | 0.726 ns | schematic | met |
+| comparator offset sigma, ten samples, +Vref/4 and -Vref/4 | 15 mV | 7.51 and 6.92 mV | | | schematic | met |
+| comparator decision at 10 mV overdrive, through the decode | 1.5 ns | 1.228 ns | 1.557 ns | 1.066 ns | schematic | not met at ss_cold |
+| comparator decision at 1 mV overdrive | 3 ns | 1.297 ns | 1.696 ns | 1.116 ns | schematic | met |
+| bias lines within 1 % after EN | 250 ns | 218.9 ns | 219.8 ns | 220.7 ns | schematic | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | met |
+| stage_full alone: DRC errors, LVS | 0, match | 0, match | | | layout | met |
+| stage_full alone: residue | 2 mV | 1.381 mV | 1.308 mV | 1.950 mV | extracted, schematic neighbours | open, see below |
+| model_dnl, model_sndr, model_agreement | | | | | | model not built |
+| logic_bench, flow_violations, flow_setup, flow_hold | | | | | | bench and flow not built |
 
-The convert run also fits an aperture delay of 0.8 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all. Its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`.
+The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. The rows of stage_full's own configuration need the residue bench's neighbours (clkgen, bias, stage_scaled), which stay schematics, so signoff holds its residue row open although stage_full itself is extracted there too. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
+
+The layout of stage_full (136 x 298 um, 40,515 um2) is drawn by `layout/stage_full.tcl`. The eight 200 fF units of Cs and Cf sit in one row inside a ring of dummies, each side a common-centroid Cs Cf Cf Cs group, the N side mirroring the P side. The OTA input pair is interdigitated between dummies, and the switch sets, the OTA and the CMFB rows are mirror images about one axis.
+
+![stage_full layout](doc/stage_full_layout.png)
 
 ## Usage
 
-The project needs the tools of the chip machine on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), xschem, Icarus Verilog, Python 3 with numpy, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 kit must be under `$PDK_ROOT` (default `/opt/pdk`).
+The project needs the tools of the chip machine on PATH: ngspice 45 with its XSPICE code models and the Icarus bridge (ivlng), xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with numpy, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 kit must be under `$PDK_ROOT` (default `/opt/pdk`).
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf, builds the logic for co-simulation, and runs the typical conversion (`signoff sim signoff/adc.toml convert --corner tt`) |
-| `make check` | installs the Python test packages, runs the pytest tests of the measurements, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/` |
+| `make` | netlists every xschem leaf, draws stage_full, builds the logic for co-simulation, and runs the typical conversion (`signoff sim signoff/adc.toml convert --corner tt`) |
+| `make check` | installs the Python test packages, runs the pytest tests of the measurements, prints `signoff/pending`, and runs `signoff run` on `signoff/adc.toml` and `signoff/stage_full.toml` |
+| `make layout`, `make layout-png` | draws stage_full into `build/layout/stage_full.gds`, and renders `doc/stage_full_layout.png` from it |
+| `make en-pulse` | the recorded whole-macro run with a 30 ns EN pulse at every corner (`signoff/records.toml`) |
+| `make crossings` | the block benches at the crossings of the ranges, written to `doc/crossings.md` |
+| `make trim-sweep` | residue and loop at trim codes 1 to 7 at every corner, written to `doc/trim_sweep.md` |
 
-`signoff run` ends in one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, and the first cut ends there.
+`signoff run` ends in one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `signoff/crossings.toml` and `signoff/records.toml` hold runs made once outside CI, so `make check` leaves them out.
 
 ## Repository
 
@@ -52,9 +69,10 @@ The project needs the tools of the chip machine on PATH: ngspice 45 with its XSP
 |---|---|
 | xschem | leaf schematics (ota_full, ota_scaled, bias, comparator, sw_sample, sw_ref, sw_reset, clkgen) and xschemrc |
 | netlist | hand-written SPICE of stage_full, stage_scaled, flash2, adc_top and the co-simulation wrapper of the logic |
+| layout | Magic Tcl script of stage_full and the script that renders its PNG |
 | rtl | alignment and correction logic in SystemVerilog, its co-simulation wrapper and reset testbench |
-| bench | ngspice decks, the bench fixture and the code and residue measurements |
-| trim | trim codes by process |
-| signoff | configuration, locked limits and the pending list |
-| tests | pytest tests of the measurements |
-| doc | design review table, design notes and CPU times |
+| bench | ngspice decks, the bench fixture, the block benches, and the code, residue, loop and model-check measurements |
+| trim | trim codes by process and the trim-code sweep |
+| signoff | configurations, locked limits and the pending list |
+| tests | pytest tests of the measurements, and the planted faults |
+| doc | design review table, design notes, CPU times, recorded runs and the layout plot |

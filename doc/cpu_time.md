@@ -1,26 +1,29 @@
 # CPU time
 
-Every ngspice run is single-threaded, and `signoff run` starts as many runs at once as the machine has cores. The times below come from the CI run of commit 91a73bf on 2026-12-20 (`bash .ci/run` in a fresh clone on the 8-core development machine), which took 35.9 minutes of wall time and 277.5 CPU minutes. Each time is the wall time of one run while eight runs shared the cores, so it is close to the CPU time of that run.
+Every ngspice run is single-threaded, and `signoff run` starts as many runs at once as the machine has cores. The times below come from the CI run of commit cc24205 on 2026-12-21 (`bash .ci/run` in a fresh clone on the 8-core development machine). The whole CI run took 76.5 minutes of wall time and 548 CPU minutes, of which `signoff run signoff/adc.toml` took 67 minutes and `signoff run signoff/stage_full.toml` 8.5 minutes. Each time is the wall time of one run while eight runs shared the cores, so it is close to the CPU time of that run.
 
 | Bench | Circuit | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| convert | whole macro | 2.7 us | 18.4 min | | |
-| ramp | whole macro | 5.0 us | 35.6 min | 33.8 min | 33.4 min |
-| wake, per CMFB start | whole macro | 2.4 us | 14.8 and 15.0 min | 14.1 and 14.3 min | 13.7 and 14.2 min |
-| residue | stages 1 to 3, clkgen, bias | 2.2 us | 4.8 min | 4.6 min | 4.7 min |
-| residue, each of ten mismatch samples | the same | 2.2 us | 4.4 to 5.1 min | | |
-| powerdown, at 85 C | whole macro, EN low | 1.0 us | 2.1 min | 1.8 min | 2.2 min |
-| loop | two MDACs, transient and AC | 1.1 us | 1.0 min | 0.9 min | 0.9 min |
-| logic | RTL in Icarus | | under 1 s | | |
+| convert | whole macro, stage_full extracted | 2.7 us | 31.7 min | | |
+| ramp | the same | 5.0 us | 62.0 min | 67.0 min | 56.5 min |
+| wake, per CMFB start | the same | 2.4 us | 25.1 and 24.6 min | 27.3 and 29.2 min | 22.9 and 22.4 min |
+| residue | stages 1 and 2 extracted, stage 3, clkgen, bias | 2.2 us | 9.0 min | 8.1 min | 7.9 min |
+| residue, each of ten mismatch samples | the same | 2.2 us | 7.9 to 9.5 min | | |
+| powerdown, at 85 C | whole macro, EN low | 1.0 us | 2.1 min | 2.3 min | 2.2 min |
+| clkgen | clkgen into the switch loads of six stages | | 4.7 min | 4.6 min | 4.5 min |
+| comparator, and each of ten samples | one comparator with its decode | | 1.4 to 1.8 min | 1.4 min | 1.4 min |
+| loop | two MDACs, transient and AC | 1.1 us | 0.8 min | 1.0 min | 0.8 min |
+| bias, modelcheck (nine runs), logic | block, operating points, RTL | | under 1 min each | | |
+| planted fault ota_cascode_wide | loop at every corner | | under 1 min each | | |
 
-While it converts, the whole macro runs at 6.7 to 7.1 CPU minutes per simulated microsecond (convert 6.8, ramp 6.7 to 7.1). That is 1.7 times the 4 minutes of the plan. The wake runs spend part of their time in power-down and come to about 6. A whole sign-off run takes 277 CPU minutes against the 200 of the plan: ramp 103, wake 87, residue and its mismatch run 62, convert 18, power-down, loop and logic 9. On 8 cores the longest single run, a ramp of 36 minutes, sets the wall time. On 2 cores the same work would take about 140 minutes, over the 120 minutes that CI allows.
+The whole macro now runs at about 12 CPU minutes per simulated microsecond (convert 11.7, ramp 11.3 to 13.4), against 6.7 to 7.1 in the first cut. Two changes of this tree cost it. Gear integration, which the fixture sets because trapezoidal steps of 0.5 ns let a wake flop flip at a clock edge (design notes, whole converter, note 7), costs about 25 %, measured on a 750 ns residue run of one mismatch sample (1.45 against 1.93 CPU minutes). The extracted stage_full brings 969 capacitors and 366 device instances, one for each finger, into each of its two instances, and costs the rest. The models configuration adds up to about 530 CPU minutes, ramp 186, wake 151, residue and its mismatch run 114, convert 32, the block benches 40 and the rest 10. On 8 cores the longest single run, a ramp of 67 minutes, sets the wall time. On 2 cores the same work would take about 270 minutes, well over the 120 minutes that CI allows, so the rate must come down before the model bench and the logic as gates are added.
 
 ## What would cut it
 
 | Change | Effect, measured or expected |
 |---|---|
-| A 1 ns print step, so that ngspice's step ceiling rises from 0.5 to 1 ns | 13 % less on an 800 ns whole-macro window (measured) |
-| reltol 2e-3 instead of 1e-3 | 14 % less on the same window (measured); the residue accuracy must be checked again |
-| Clock drivers of clkgen as one large inverter each, instead of kit inv_16 and clkinv_16 in parallel | fewer devices to evaluate; not measured |
-
-Two settings already in place cut the rate by a factor of eight from the first run: KLU instead of the default sparse solver, and a 0.5 ns print step instead of 0.1 ns, since ngspice's step ceiling defaults to the print step.
+| Gear integration only around the wake sequence, or a 0.25 ns step ceiling only in the clock generator's flops, instead of Gear everywhere | up to the 25 % that Gear costs; not measured |
+| A reduced extraction of stage_full, with the coupling capacitors under a threshold merged to ground | fewer nodes in each instance; must be checked against the residue rows, which keep only 0.07 mV of margin at ff_hot |
+| The ramp run split in two runs of 20 conversions, each from its own wake | halves the longest run and so the wall time on 8 cores, at about 10 % more CPU for the second wake |
+| A 1 ns print step, so that ngspice's step ceiling rises from 0.5 to 1 ns | 13 % less on an 800 ns whole-macro window in the first cut; the flop glitch must be checked again |
+| reltol 2e-3 instead of 1e-3 | 14 % less on the same window in the first cut; the residue accuracy must be checked again |

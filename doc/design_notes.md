@@ -34,10 +34,25 @@ Each entry is a design failure met while building odile-stage, with its cause an
 6. Thresholds moved by tens of millivolts with the clock period, because the tail nodes float during reset. The threshold benches use the stage timing.
 7. Mismatch runs seeded in the control section all drew the same sample, because parameters are evaluated before it runs. The seed is set with `pre_set rndseed` before the circuit loads.
 8. inv_16 alone gave 1.4 ns rising edges and 0.42 ns true-to-complement skew at ss_cold. clkinv_16 in parallel gives 0.6 ns edges and skew under 0.13 ns.
-9. The faster drivers cut the non-overlap to 1.77 ns at ff_hot. A fourth dlygate4sd3 in each wait chain gives 1.8 to 2.4 ns over the corners.
+9. The faster drivers cut the non-overlap to 1.77 ns at ff_hot. A fourth dlygate4sd3 in each wait chain gave 1.8 to 2.4 ns over the corners. That cell has since been removed (note 10 and whole-converter note 3).
+10. dlygate4sd3 had to go, and the cells that pass the parameter check spread more over the corners. Chains of four cells into 3 fF gave 0.29 to 0.54 ns per clkdlybuf4s50_1 (a ratio of 1.82), while dlygate4sd1, dlygate4sd2 and clkdlybuf4s15 to s25 gave ratios of 1.8 to 2.0 at a third to half the delay. Each lead chain is now two clkdlybuf4s50_1 and each wait chain four clkdlybuf4s50_1 and one clkdlybuf4s15_1, and the first stage of each complement driver grew (inv_2, nand2_2) to cut the complement's lag. The clkgen bench gives a non-overlap of 1.63 to 4.66 ns and an early-to-late gap of at least 0.73 ns at the three corners, and 1.555 ns and 0.698 ns at ff, 1.89 V and -40 C, the thinnest crossing.
+11. The comparator decision at 10 mV overdrive, strobe to the reference-switch gates through the decode, takes 1.557 ns at ss_cold against the 1.5 ns floor of the non-overlap window. Standard-Vt output buffers give 1.505 ns, so the hvt buffers of whole-converter note 4 cost 0.05 ns and neither meets the floor. clkgen's own non-overlap at ss_cold is 2.99 ns, so the reference switches still wait for the decision there. The row stays open.
+12. The comparator thresholds move 20 to 23 mV with the corner without mismatch (the low threshold sits at -105 mV at ss_cold and -148 mV at ff, 1.71 V, 85 C), inside the 125 mV of redundancy. After a 250 mV step the next decision at ff, 1.71 V, 85 C flipped 12 mV or more below the steady threshold, because the tail nodes float during reset and remember the step. The comparator bench leads each ramp with ten strobes 5 mV apart.
+13. The bias lines settle in 205 to 234 ns over the corners and crossings with the preset held from the start. A preset edge 100 to 200 ns after EN kicks them and stretches tt settling to 238 to 316 ns, which the wake row covers.
+
+## Layout of stage_full
+
+1. The first extraction read 63.4 mV of residue error at tt. xp and xn ran beside clock and bottom-plate wires, and xn coupled 12.7 fF to ps_b against 0.4 fF on xp, about 50 mV of offset. A mirror-symmetric floorplan with the top plates on their own level in the first channel, crossed by no other net's stub, brought it to 4.7 mV with 0.4 mV of offset and a gain error of -0.84 %.
+2. The auto-zero switch joins a top plate to an output, and the coupling of its two diffusion strips lies in parallel with Cf. 2.9 fF cost about 0.67 % of the stage gain. The strips stay on local interconnect and contact 40 % of each finger, which leaves 0.40 fF. The extra diffusion resistance that this adds is not in a capacitance-only extraction and is not measured yet.
+3. Moving the CMFB capacitors next to the CMFB switches cut the output wiring from 200 to 100 fF (4.67 to 3.76 mV), and 1.5 um of spacing around the stage inputs and outputs brought ff_hot from 2.06 to 1.98 mV.
 
 ## Whole converter
 
 1. The first residue run showed 12 mV of error. Stage one's output was read 0.5 ns before ph2 fell, and stage two's comparators, strobed on ph2e about 0.8 ns before that, had already kicked the node by several millivolts. Two changes followed. The residue now counts as stage two takes it, 0.2 ns before ph2e falls. Each stage's comparators strobe on its late sampling phase (ps) instead of the early one, so they kick only after the top plates have opened and the sample is fixed. The residue at tt is then within 0.7 mV of ideal and stays flat through the ph2e edge.
 2. The residue bench took 14 CPU minutes per simulated microsecond. ngspice's default step ceiling equals the print step (0.1 ns), and the sparse solver spent most of its time factoring a matrix of about 10,000 equations. KLU and a 0.5 ns print step brought the stage bench to about 1.7 and the whole macro to about 4.6 to 7 CPU minutes per microsecond.
-3. The power-down current at ss_cold and 85 C came out at 7.74 uA against 5 uA, almost all of it from VDDD, while tt gave 0.84 uA and ff_hot 4.39 uA. An operating point with every device current saved shows 7.4 uA in the twelve dlygate4sd3 cells of clkgen's phase chains. Their inputs sit high in power-down, and each cell then leaks 0.62 uA through the off hvt PMOS on its third node (W 0.42, L 0.5, Vgs 0, Vds -1.71 V) in the kit's ss model at 85 C. Holding the chain inputs low in power-down, or another delay element, should remove it. The row stays open until that change is made and run. The same operating point needs gmin stepping and leaves the comparator SR latches in arbitrary states, since the comparators see no clock edge while the phases are held; that draws current only at the first instants of the run.
+3. The power-down current at ss_cold and 85 C came out at 7.74 uA against 5 uA, almost all of it from VDDD, while tt gave 0.84 uA and ff_hot 4.39 uA. An operating point with every device current saved shows 7.4 uA in the twelve dlygate4sd3 cells of clkgen's phase chains, 0.62 uA each. This is a model fault, not leakage. The cell's hvt PMOS of W 0.42 um and L 0.5 um falls in a bin of the kit's ss model whose Dsub and Pclm are negative, which BSIM4's own parameter check rejects as fatal, and signoff's ngspice start-up turns that check off (`ng_nomodcheck`). One cell at ss, 85 C and 1.71 V draws 0.62 uA with its input low and high alike, so holding the chain inputs low cannot remove it. The same bin makes the cell delay 0.30 to 0.36 ns at ss_cold instead of about 0.8 ns, so the ss_cold delay chains of the first cut ran fast. The cell is replaced in clkgen (comparator, switches and clocks, note 10), and the modelcheck row now fails on any device size in a bin that the parameter check rejects.
+4. The power-down current at ff_hot and 85 C read 4.36 uA against 5 uA, too close to the limit once the logic's gates add about 0.4 uA. The power-down bench was given one zero-volt source for each block's supplies and references, and the table by block (`signoff sim signoff/adc.toml powerdown --corner ff_hot`, commit 8b1251d) showed 0.257 uA in each of the fifteen comparators and 0.50 uA in clkgen. Each comparator's clock (its stage's ps_b) stays high in power-down, so the latch sits in its evaluate state and five standard-Vt PMOS of W 1 to 2 um and L 0.15 um sit off across the supply, 44 to 79 nA each at ff and 85 C. The four reset PMOS and the two output-buffer PMOS are now hvt, which cuts one comparator to 82 nA in the same operating point and the whole macro to 1.73 uA at ff_hot (commit 57e3b3e, `doc/records.md`). The reset PMOS have 45 ns to precharge, so their drive costs nothing, and the buffers add little to the decision time (comparator bench).
+5. A plain ngspice run of a signoff deck, without signoff's start-up file, reported a fatal parameter check in the bias cell at tt. The start-up file sets `ngbehavior=hsa`, which changes how the kit's model cards are read, and with it the same deck runs clean. The modelcheck bench therefore runs through signoff's own model header and sets the same start-up options less `ng_nomodcheck`.
+6. The stage-one residue error across the mismatch run spread from 0.48 to 1.43 mV (mean plus three sigma 1.99 mV, seed 1 at tt). A fit of each sample's sixteen errors to offset, gain and decision step showed the spread was mostly offset, with a sigma of 0.38 mV. Runs that kept the mismatch of one group of devices at a time put 0.58 mV of sample 1's 0.72 mV offset in sw_reset and 0.15 mV in ota_full, and with only sw_reset's PMOS freed of mismatch the offset fell to 0.01 mV, the OTA's share with it. The PMOS threshold mismatch changed the channel charge that each side's auto-zero switch dumps on its top plate. stage_full's auto-zero switches are now a lone nfet_01v8_lvt of W 12 um (1.27 kohm at 0.9 V at ss_cold). Offsets stay within 0.085 mV and the mean plus three sigma is 0.84 mV at seed 1 and 0.91 mV at seed 7 on the schematic. W 6 cut the ss_cold auto-zero phase margin to 49.8 deg, and W 12 gives 69.4 deg. The shared sw_reset leaf stays a transmission gate, because an NMOS-only switch in ota_scaled's stages moved their output common mode more than the loop bench allows.
+7. The phases of one mismatch sample started a cycle late, and the residue bench found fifteen amplifications where sixteen were due. A rerun of that sample with clkgen's nodes saved showed the second wake flop's output falling at a falling edge of gclk and rising again a cycle later, which lengthened the preset to four cycles. The same sample with a 0.1 ns step, or with Gear integration at 0.5 ns, runs clean, so the fault is the trapezoidal rule ringing on a floating node of the flop, not the circuit. The fixture sets `method=gear`, which costs about 25 % more CPU time in the whole-macro runs.
+8. The extracted stage_full adds 0.6 to 0.9 mV to the residue error (1.33 mV at tt and 1.93 mV at ff_hot against 0.64 and 1.03 mV on the schematic), mostly gain error from the 81 fF of wiring on each top plate and the 0.4 fF across the auto-zero switch. ff_hot keeps 0.07 mV of margin. Less top-plate wiring, or more OTA gain at ff_hot, is the next step.
