@@ -32,8 +32,9 @@ xsscp vcm bcsp ps ps_b vdda vssa sw_sample
 xsscn vcm bcsn ps ps_b vdda vssa sw_sample
 xsscfp vcm bcfp ps ps_b vdda vssa sw_sample
 xsscfn vcm bcfn ps ps_b vdda vssa sw_sample
-xazp vcm xp pse pse_b vdda vssa sw_reset
-xazn vcm xn pse pse_b vdda vssa sw_reset
+* stage_full auto-zeroes through a lone NMOS, so pse_b carries no load here
+xazp vcm pse xp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+xazn vcm pse xn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 xflp bcfp vcm pa pa_b vdda vssa sw_sample
 xfln bcfn vcm pa pa_b vdda vssa sw_sample
 * OTA held off, so that only its switches load the phases

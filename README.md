@@ -42,6 +42,8 @@ Every figure below was made by the CI run of commit cc24205 on 2026-12-21 (`bash
 | model_dnl, model_sndr, model_agreement | | | | | | model not built |
 | logic_bench, flow_violations, flow_setup, flow_hold | | | | | | bench and flow not built |
 
+After that run the clkgen bench's stage_full load was corrected to the lone NMOS auto-zero switch that stage_full now has, which lightens pse_b. Its rows, rerun at the three corners on commit 83b5c7a with that change (`signoff sim signoff/adc.toml clkgen`), read a non-overlap of 2.133 to 3.475, 2.994 to 4.688 and 1.651 to 2.862 ns and a gap of 0.909, 1.170 and 0.754 ns at tt, ss_cold and ff_hot, all met.
+
 The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. The rows of stage_full's own configuration need the residue bench's neighbours (clkgen, bias, stage_scaled), which stay schematics, so signoff holds its residue row open although stage_full itself is extracted there too. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
 
 The layout of stage_full (136 x 298 um, 40,515 um2) is drawn by `layout/stage_full.tcl`. The eight 200 fF units of Cs and Cf sit in one row inside a ring of dummies, each side a common-centroid Cs Cf Cf Cs group, the N side mirroring the P side. The OTA input pair is interdigitated between dummies, and the switch sets, the OTA and the CMFB rows are mirror images about one axis.
