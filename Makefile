@@ -6,8 +6,9 @@ PYTHON ?= python3
 BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-# crossings and records hold runs made once outside CI and written down in doc/
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/records.toml,$(wildcard signoff/*.toml))
+# crossings and records hold runs made once outside CI and written down in doc/,
+# and blocks.toml is included by adc.toml and crossings.toml
+CONFIGS := $(filter-out %.limits.toml signoff/blocks.toml signoff/crossings.toml signoff/records.toml,$(wildcard signoff/*.toml))
 
 # xschem needs its own folder under HOME, and parallel runs need undo in memory
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile xschem/xschemrc \
@@ -86,40 +87,14 @@ trim-sweep: views
 	$(PYTHON) trim/sweep.py --jobs 3
 
 # shortest block benches once at the crossings of the ranges, outside CI; figures and failures go to doc/crossings.md
-CROSSINGS := $(BUILD)/signoff/crossings
+CROSSINGS_RUN := signoff run signoff/crossings.toml -j 6
 .PHONY: crossings
 crossings: views
 	@mkdir -p $(BUILD)
-	signoff run signoff/crossings.toml -j 2 > $(BUILD)/crossings.log 2>&1; status=$$?; \
+	$(CROSSINGS_RUN) > $(BUILD)/crossings.log 2>&1; status=$$?; \
 	cat $(BUILD)/crossings.log; \
-	test -s $(CROSSINGS)/spec/table.md || { echo "signoff wrote no table"; exit 1; }; \
-	{ \
-	echo "# Crossings"; echo; \
-	echo "The shortest bench of each block runs once, outside CI, at the crossings that the specification's ranges of process, supply, temperature and passives allow. Every figure is on transistors from the schematic netlists, with the trim code that trim/codes.spice gives the process."; echo; \
-	echo "This file was written by \`make crossings\` on $$(date -u -r $(BUILD)/crossings.log '+%Y-%m-%d %H:%M') UTC, which ran \`signoff run signoff/crossings.toml -j 2\`. The run ended in $$(tail -n 1 $(BUILD)/crossings.log)."; echo; \
-	echo "## Corners"; echo; \
-	echo "| Crossing | Process | Supply | Temperature | Resistors and capacitors |"; \
-	echo "|---|---|---|---|---|"; \
-	echo "| ss_hot_low | ss | 1.71 V | 85 C | typical |"; \
-	echo "| ff_hot_low | ff | 1.71 V | 85 C | typical |"; \
-	echo "| ff_cold_high | ff | 1.89 V | -40 C | typical |"; \
-	echo "| ss_passives_low | ss | 1.71 V | -40 C | low |"; \
-	echo "| ff_passives_high | ff | 1.89 V | 85 C | high |"; \
-	echo; echo "The power-down row runs every crossing at 85 C, as in the locked rows."; echo; \
-	echo "## Figures by crossing"; echo; \
-	echo "Every figure that a bench printed, by crossing. A blank cell is a figure that the run did not print. A run that signoff voided (listed under Failures) can still have printed figures, which are then not judged."; echo; \
-	for log in $(CROSSINGS)/spec/*/*/run.log $(CROSSINGS)/spec/*/*/post.log; do \
-		test -f $$log && grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$' $$log | sed "s|^|$$log |"; \
-	done | awk 'BEGIN { count = split("ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high", order, " ") } \
-		{ parts = split($$1, path, "/"); corner = path[parts - 1]; sub(/_temp_.*/, "", corner); key = path[parts - 2] "." $$2; \
-		if (!(key in rows)) { rows[key] = 1; names[++total] = key } value[key, corner] = $$4 } \
-		END { line = "| Figure |"; rule = "|---|"; for (c = 1; c <= count; c++) { line = line " " order[c] " |"; rule = rule "---|" } print line; print rule; \
-		for (r = 1; r <= total; r++) { line = "| " names[r] " |"; for (c = 1; c <= count; c++) line = line " " value[names[r], order[c]] " |"; print line } }'; echo; \
-	echo "## Failures"; echo; \
-	grep -E '^ +(fail|error) ' $(BUILD)/crossings.log | sed 's/^ *//; s/^/- /' || echo "None."; echo; \
-	echo "## Rows"; echo; \
-	cat $(CROSSINGS)/spec/table.md; \
-	} > doc/crossings.md; \
+	$(PYTHON) bench/crossings.py signoff/crossings.toml $(BUILD)/signoff/crossings $(BUILD)/crossings.log \
+		doc/crossings.md --command "$(CROSSINGS_RUN)" || exit 1; \
 	exit $$status
 
 clean:

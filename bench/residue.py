@@ -38,9 +38,16 @@ def residue(path, count):
     low = at("l", ends) > level
     decision = np.where(high & low, 1, np.where(~high & ~low, -1, 0))
     reference = at("vrefp", settled) - at("vrefn", settled)
-    error = np.abs(output - (2 * vin - decision * reference))
+    ideal = 2 * vin - decision * reference
+    error = output - ideal
 
-    print(f"err_mv = {error.max() * 1000:.3f}")
+    # least-squares split of the error into offset and gain, for the records
+    terms = np.column_stack([np.ones(count), ideal])
+    (offset, gain), *_ = np.linalg.lstsq(terms, error, rcond=None)
+
+    print(f"err_mv = {np.abs(error).max() * 1000:.3f}")
+    print(f"offset_mv = {offset * 1000:.3f}")
+    print(f"gain_error_pct = {gain * 100:.4f}")
     print(f"inputs = {count}")
 
 

@@ -126,6 +126,17 @@ def test_worst_residue_in_either_order(tmp_path, capsys, errors):
     assert figures["err_mv"] == pytest.approx(1.5, abs=0.01)
 
 
+def test_offset_and_gain_split(tmp_path, capsys):
+    ideal = [2 * vin - decision(vin) * (VREFP - VREFN) for vin in INPUTS]
+    errors = {j: 0.4e-3 - 0.003 * value for j, value in enumerate(ideal)}
+    make_run(tmp_path / "w.txt", errors=errors)
+    status, figures, _ = run([str(tmp_path / "w.txt"), "--count", "16"], capsys)
+    assert status == 0
+    assert figures["offset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["gain_error_pct"] == pytest.approx(-0.3, abs=0.005)
+    assert figures["err_mv"] == pytest.approx(1000 * max(abs(e) for e in errors.values()), abs=0.01)
+
+
 @pytest.mark.parametrize("contrary", [(1,), (11,)])
 def test_h_without_l_is_middle_decision(tmp_path, capsys, contrary):
     make_run(tmp_path / "w.txt", contrary=contrary)

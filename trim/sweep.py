@@ -20,7 +20,7 @@ def copy_tree(tree):
     if tree.exists():
         shutil.rmtree(tree)
     shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", "build"))
-    for folder in ("build/xschem", "build/rtl"):
+    for folder in ("build/xschem", "build/rtl", "build/layout"):
         shutil.copytree(ROOT / folder, tree / folder)
     (tree / "trim" / "codes.spice").write_text(".param trim_code = {sweep_code}\n")
 
