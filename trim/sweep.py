@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -13,16 +12,6 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 ROWS = [("residue", "Residue error", "mV"),
         ("stability_dm", "Worst DM phase margin", "deg"),
         ("stability_cm", "Worst CM phase margin", "deg")]
-
-
-def copy_tree(tree):
-    # the copy takes its trim code from sweep_code, so trim/codes.spice and CI stay as they are
-    if tree.exists():
-        shutil.rmtree(tree)
-    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", "build"))
-    for folder in ("build/xschem", "build/rtl", "build/layout"):
-        shutil.copytree(ROOT / folder, tree / folder)
-    (tree / "trim" / "codes.spice").write_text(".param trim_code = {sweep_code}\n")
 
 
 def limits():
@@ -40,7 +29,7 @@ def read_values(path):
             where = record["where"].split()
             corner = where[0]
             code = next((int(float(item.split("=")[1])) for item in where[1:]
-                         if item.startswith("sweep_code=")), None)
+                         if item.startswith("trim_override=")), None)
             try:
                 figures[record["row"], corner, code] = float(record["value"])
             except ValueError:
@@ -52,7 +41,7 @@ def tail_vdsat(out, codes):
     """Tail-device vdsat of ota_full in the amplifying phase at tt, which shows the code took effect."""
     result = {}
     for code in codes:
-        found = list((out / "spec" / "loop").glob(f"tt_sweep_code_{code}*/op_full_amplify.txt"))
+        found = list((out / "spec" / "loop").glob(f"tt_trim_override_{code}*/op_full_amplify.txt"))
         for line in found[0].read_text().splitlines() if found else []:
             name, value = line.split()
             if name == "xm11_vdsat":
@@ -79,7 +68,8 @@ def write_report(path, codes, figures, netlists, vdsat, command, invocation):
              *([] if codes == ALL_CODES else
                [f"This record holds codes {', '.join(map(str, codes))} only. The other codes were not run.", ""]),
              f"The table was made by `{invocation}` (`make trim-sweep` runs every code), which runs "
-             f"`{command}` in a copy of the project whose trim/codes.spice reads the code from sweep_code.", ""]
+             f"`{command}`. The trim_override given with --at takes the place of the code that "
+             "trim/codes.spice gives the process.", ""]
     for name, title, unit in ROWS:
         row = rows[name]
         bound = f"at most {row['max']}" if "max" in row else f"at least {row['min']}"
@@ -110,13 +100,11 @@ def main(argv=None):
     if not codes or any(code not in ALL_CODES for code in codes):
         parser.error(f"codes must be among {ALL_CODES}")
 
-    build = (ROOT / args.build).resolve()
-    tree, out = build / "tree", build / "run"
-    copy_tree(tree)
+    out = (ROOT / args.build).resolve() / "run"
 
     command = ["signoff", "sim", "signoff/adc.toml", "residue", "loop", "--corner", ",".join(CORNERS),
-               "--samples", "0", "--at", f"sweep_code={','.join(map(str, codes))}", "-j", str(args.jobs), "--out", str(out)]
-    status = subprocess.run(command, cwd=tree).returncode
+               "--samples", "0", "--at", f"trim_override={','.join(map(str, codes))}", "-j", str(args.jobs), "--out", str(out)]
+    status = subprocess.run(command, cwd=ROOT).returncode
 
     values = out / "spec" / "values.csv"
     if not values.exists():
