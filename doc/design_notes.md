@@ -43,7 +43,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 ## Layout of stage_full
 
 1. The first extraction read 63.4 mV of residue error at tt. xp and xn ran beside clock and bottom-plate wires, and xn coupled 12.7 fF to ps_b against 0.4 fF on xp, about 50 mV of offset. A mirror-symmetric floorplan with the top plates on their own level in the first channel, crossed by no other net's stub, brought it to 4.7 mV with 0.4 mV of offset and a gain error of -0.84 %.
-2. The auto-zero switch joins a top plate to an output, and the coupling of its two diffusion strips lies in parallel with Cf. 2.9 fF cost about 0.67 % of the stage gain. The strips stay on local interconnect and contact 40 % of each finger, which leaves 0.40 fF. The diffusion resistance that this adds is not in a capacitance-only extraction, and signoff's resistance extraction of stage_full stops because it joins vssa to vssd through the substrate. At the kit's 120 ohm per square of n+ diffusion, the uncontacted part of a 6 um finger adds well under 500 ohm at either end. A residue run at ff_hot with 500 ohm in series with both ends of every auto-zero finger, added to the extracted netlist of commit 8e4c6ba, read 1.906 mV against 1.931 mV without them (offset 0.373 against 0.377 mV, gain error -0.331 against -0.332 %), so the strips cost no residue.
+2. The auto-zero switch joins a top plate to an output, and the coupling of its two diffusion strips lies in parallel with Cf. 2.9 fF cost about 0.67 % of the stage gain. The strips stay on local interconnect and contact 40 % of each finger, which leaves 0.40 fF. The diffusion resistance that this adds is not in a capacitance-only extraction, and signoff's resistance extraction of stage_full stops because it joins vssa to vssd through the substrate. At the kit's 120 ohm per square of n+ diffusion, the uncontacted part of a 6 um finger adds well under 500 ohm at either end. A residue run at ff_hot with 500 ohm in series with both ends of every auto-zero finger, added to the extracted netlist of commit 7466291, read 1.906 mV against 1.931 mV without them (offset 0.373 against 0.377 mV, gain error -0.331 against -0.332 %), so the strips cost no residue.
 3. Moving the CMFB capacitors next to the CMFB switches cut the output wiring from 200 to 100 fF (4.67 to 3.76 mV), and 1.5 um of spacing around the stage inputs and outputs brought ff_hot from 2.06 to 1.98 mV.
 
 ## Whole converter
