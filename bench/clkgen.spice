@@ -41,9 +41,12 @@ xfln bcfn vcm pa pa_b vdda vssa sw_sample
 xota vcm vcm vcm vcm vcm vssa vssa vdda vdda vcm ps ps_b pa pa_b preset preset_b cmfb cmfb vdda vssa ota_full
 xcmph vrefp vrefn vrefp vcm ps_b h h_b vdda vssa comparator
 xcmpl vrefp vrefn vrefn vcm ps_b l l_b vdda vssa comparator
-xdecp pa h vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_1
-xdecn l pa_b vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_1
-xdec0 pa l h_b vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_1
+xdecp pa_b h_b vssd vssd vddd vddd selp sky130_fd_sc_hd__nor2_2
+xdecpb h pa vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_2
+xdecn pa_b l vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_2
+xdecnb l_b pa vssd vssd vddd vddd seln_b sky130_fd_sc_hd__nand2_2
+xdec0 pa_b h l_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__nor3_2
+xdec0b l h_b pa vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_2
 cbcsp bcsp vssa 400f
 cbcsn bcsn vssa 400f
 cbcfp bcfp vssa 400f

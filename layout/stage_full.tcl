@@ -505,14 +505,14 @@ foreach {instance refp out out_b} {xcmph vrefp h h_b xcmpl vrefn l l_b} {
 
 # decode: selp = pa.h, seln = pa.!l, sel0 = pa.l.!h
 stdcell tap_left sky130_fd_sc_hd__tapvpwrvgnd_1 {VPWR vddd up VGND vssd down}
-stdcell xdecp  sky130_fd_sc_hd__nand2_1 {A pa up B h down Y selp_b up}
-stdcell xdecpi sky130_fd_sc_hd__inv_2   {A selp_b down Y selp up}
-stdcell xdecn  sky130_fd_sc_hd__nor2_1  {A l up B pa_b down Y seln up}
-stdcell xdecni sky130_fd_sc_hd__inv_2   {A seln down Y seln_b up}
-stdcell xdec0  sky130_fd_sc_hd__nand3_1 {A pa up B l down C h_b up Y sel0_b down}
-stdcell xdec0i sky130_fd_sc_hd__inv_2   {A sel0_b up Y sel0 down}
+stdcell xdecp  sky130_fd_sc_hd__nor2_2  {A pa_b up B h_b down Y selp up}
+stdcell xdecpb sky130_fd_sc_hd__nand2_2 {A h down B pa up Y selp_b up}
+stdcell xdecn  sky130_fd_sc_hd__nor2_2  {A pa_b down B l up Y seln up}
+stdcell xdecnb sky130_fd_sc_hd__nand2_2 {A l_b down B pa up Y seln_b up}
+stdcell xdec0  sky130_fd_sc_hd__nor3_2  {A pa_b up B h down C l_b up Y sel0 down}
+stdcell xdec0b sky130_fd_sc_hd__nand3_2 {A l up B h_b down C pa up Y sel0_b down}
 stdcell tap_right sky130_fd_sc_hd__tapvpwrvgnd_1 {VPWR vddd up VGND vssd down}
-set row_decode {tap_left xdecp xdecpi xdecn xdecni xdec0 xdec0i tap_right}
+set row_decode {tap_left xdecp xdecpb xdecn xdecnb xdec0 xdec0b tap_right}
 
 # rows from top to bottom; a channel of metal3 tracks runs under each row
 set rows [list caps $row_input $row_switch_p $row_switch_n $row_ota_n $row_ota_p \

@@ -48,10 +48,13 @@ xcmph vinp vinn vrefp vcm ps_b h h_b vdda vssa comparator
 xcmpl vinp vinn vrefn vcm ps_b l l_b vdda vssa comparator
 
 * decode: selp = pa.h, seln = pa.!l, sel0 = pa.l.!h
-xdecp pa h vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_1
-xdecpi selp_b vssd vssd vddd vddd selp sky130_fd_sc_hd__inv_2
-xdecn l pa_b vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_1
-xdecni seln vssd vssd vddd vddd seln_b sky130_fd_sc_hd__inv_2
-xdec0 pa l h_b vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_1
-xdec0i sel0_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__inv_2
+* each line has its own gate on both latch outputs, so the decision passes one stage
+* the decision takes the input nearest the output node
+* _2 for the reference-switch gates, 0.25 ns ahead of _1 at ss_cold
+xdecp pa_b h_b vssd vssd vddd vddd selp sky130_fd_sc_hd__nor2_2
+xdecpb h pa vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_2
+xdecn pa_b l vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_2
+xdecnb l_b pa vssd vssd vddd vddd seln_b sky130_fd_sc_hd__nand2_2
+xdec0 pa_b h l_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__nor3_2
+xdec0b l h_b pa vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_2
 .ends
