@@ -50,7 +50,7 @@ xcmpl vinp vinn vrefn vcm ps_b l l_b vdda vssa comparator
 * decode: selp = pa.h, seln = pa.!l, sel0 = pa.l.!h
 * each line has its own gate on both latch outputs, so the decision passes one stage
 * the decision takes the input nearest the output node
-* _2 for the reference-switch gates, 0.25 ns ahead of _1 at ss_cold
+* _2 for the reference-switch gates, 0.26 ns ahead of _1 at ss_cold
 xdecp pa_b h_b vssd vssd vddd vddd selp sky130_fd_sc_hd__nor2_2
 xdecpb h pa vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_2
 xdecn pa_b l vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_2
