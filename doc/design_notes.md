@@ -36,7 +36,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 8. inv_16 alone gave 1.4 ns rising edges and 0.42 ns true-to-complement skew at ss_cold. clkinv_16 in parallel gives 0.6 ns edges and skew under 0.13 ns.
 9. The faster drivers cut the non-overlap to 1.77 ns at ff_hot. A fourth dlygate4sd3 in each wait chain gave 1.8 to 2.4 ns over the corners. That cell has since been removed (note 10 and whole-converter note 3).
 10. dlygate4sd3 had to go, and the cells that pass the parameter check spread more over the corners. Chains of four cells into 3 fF gave 0.29 to 0.54 ns per clkdlybuf4s50_1 (a ratio of 1.82), while dlygate4sd1, dlygate4sd2 and clkdlybuf4s15 to s25 gave ratios of 1.8 to 2.0 at a third to half the delay. Each lead chain is now two clkdlybuf4s50_1 and each wait chain four clkdlybuf4s50_1 and one clkdlybuf4s15_1, and the first stage of each complement driver grew (inv_2, nand2_2) to cut the complement's lag. The clkgen bench gives a non-overlap of 1.63 to 4.66 ns and an early-to-late gap of at least 0.73 ns at the three corners, and 1.555 ns and 0.698 ns at ff, 1.89 V and -40 C, the thinnest crossing.
-11. The comparator decision at 10 mV overdrive, strobe to the reference-switch gates through the decode, took 1.557 ns at ss_cold against the 1.5 ns floor of the non-overlap window. The latch outputs switched 0.72 to 0.90 ns after the strobe, and each select line then passed two gates (a NAND or NOR, then inv_2), which added up to 0.7 ns. Standard-Vt output buffers in the comparator gave 1.505 ns and were not kept, because they raise the power-down current (whole-converter note 4). The decode now gives each select line and each complement a gate of its own on both latch outputs, for example selp = NOR(pa_b, h_b) and selp_b = NAND(pa, h), so the decision passes one gate and pa low still opens every reference switch. With _1 cells the slowest line was sel0 from nor3_1, and the row read 1.436 ns at ss_cold (the bench's ss_cold deck with _1 cells, run in plain ngspice), which left 0.06 ns of margin. With _2 cells the row reads 1.177, 0.977 and 0.833 ns at ss_cold, tt and ff_hot, against 1.557, 1.228 and 1.066 ns with the old decode, and the decision at 1 mV takes 1.323, 1.046 and 0.882 ns (`signoff sim signoff/adc.toml comparator --corner ss_cold,tt,ff_hot --samples 0`). The thresholds did not move. The wider decode row adds 218 um2 (0.5 %) to stage_full. Its load on pa and pa_b moves the clkgen figures by at most 0.03 ns, to a non-overlap of 1.648 to 4.690 ns and a gap of at least 0.749 ns (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`).
+11. The comparator decision at 10 mV overdrive, strobe to the reference-switch gates through the decode, took 1.557 ns at ss_cold against the 1.5 ns floor of the non-overlap window. The latch outputs switched 0.72 to 0.90 ns after the strobe, and each select line then passed two gates (a NAND or NOR, then inv_2), which added up to 0.7 ns. Standard-Vt output buffers in the comparator gave 1.505 ns and were not kept, because they raise the power-down current (whole-converter note 4). The decode now gives each select line and each complement a gate of its own on both latch outputs, for example selp = NOR(pa_b, h_b) and selp_b = NAND(pa, h), so the decision passes one gate and pa low still opens every reference switch. With _1 cells the slowest line was sel0 from nor3_1, and the row read 1.436 ns at ss_cold (the bench's ss_cold deck with _1 cells, run in plain ngspice), which left 0.06 ns of margin. With _2 cells the row reads 1.177, 0.977 and 0.833 ns at ss_cold, tt and ff_hot, against 1.557, 1.228 and 1.066 ns with the old decode, and the decision at 1 mV takes 1.323, 1.046 and 0.882 ns (`signoff sim signoff/adc.toml comparator --corner ss_cold,tt,ff_hot --samples 0`). The thresholds did not move. The wider decode row adds 218 um2 (0.5 %) to stage_full. Its load on pa and pa_b moves the clkgen figures by at most 0.03 ns, to a non-overlap of 1.648 to 4.690 ns and a gap of at least 0.749 ns (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`). The offset sigma over ten samples at tt stays at 7.52 and 6.92 mV (`--corner tt --samples 10`), and the power-down current at ff_hot at 1.712 uA (`signoff sim signoff/adc.toml powerdown --corner ff_hot --samples 0`). The residue of the extracted stage_full reads 1.926 mV at ff_hot and 1.360 mV at tt, against 1.931 and 1.331 mV with the old decode (`signoff sim signoff/adc.toml residue --corner ff_hot --samples 0`, and the same at tt). The rise at tt is on the input at -490 mV alone and is already 0.025 mV at 40 ns into the amplification. In that run the reference switches close 0.26 to 0.73 ns after ph2 instead of 1.29 to 1.76 ns. The cause of the rise is not isolated yet.
 12. The comparator thresholds move 20 to 23 mV with the corner without mismatch (the low threshold sits at -105 mV at ss_cold and -148 mV at ff, 1.71 V, 85 C), inside the 125 mV of redundancy. After a 250 mV step the next decision at ff, 1.71 V, 85 C flipped 12 mV or more below the steady threshold, because the tail nodes float during reset and remember the step. The comparator bench leads each ramp with ten strobes 5 mV apart.
 13. The bias lines settle in 205 to 234 ns over the corners and crossings with the preset held from the start. A preset edge 100 to 200 ns after EN kicks them and stretches tt settling to 238 to 316 ns, which the wake row covers.
 
