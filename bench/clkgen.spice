@@ -51,6 +51,15 @@ cbcsp bcsp vssa 400f
 cbcsn bcsn vssa 400f
 cbcfp bcfp vssa 400f
 cbcfn bcfn vssa 400f
+* wiring of the drawn stage_full, each net's whole extracted capacitance taken to ground
+* (signoff run signoff/stage_full.toml, commit 83f0550)
+cwps ps vssd 62.6f
+cwps_b ps_b vssd 133.2f
+cwpse pse vssd 14.5f
+cwpa pa vssd 78.3f
+cwpa_b pa_b vssd 91.5f
+cwpreset preset vssd 64.8f
+cwpreset_b preset_b vssd 54.5f
 .ends
 
 .subckt clock_load_scaled ps ps_b pse pse_b pa pa_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd

@@ -120,14 +120,18 @@ xrnn bcsn vrefp seln seln_b vdda vssa sw_ref
 cbcsp bcsp vssa 400f
 cbcsn bcsn vssa 400f
 
-* estimated wire loads as in stage_full
-cwh h vssa 3f
-cwhb h_b vssa 3f
-cwl l vssa 3f
-cwlb l_b vssa 3f
-cwsp selp vssa 3f
-cwsn seln vssa 3f
-cws0 sel0 vssa 3f
+* wiring of the drawn stage_full, each net's whole extracted capacitance taken to ground
+* (signoff run signoff/stage_full.toml, commit 83f0550); the comparators' inner nodes are not here
+cwh h vssa 26.6f
+cwhb h_b vssa 27.0f
+cwl l vssa 25.6f
+cwlb l_b vssa 24.6f
+cwsp selp vssa 46.4f
+cwspb selp_b vssa 57.8f
+cwsn seln vssa 42.1f
+cwsnb seln_b vssa 54.1f
+cws0 sel0 vssa 50.4f
+cws0b sel0_b vssa 57.6f
 
 .control
 save ps_b h l selp selp_b seln seln_b sel0 sel0_b vddd_src
