@@ -46,7 +46,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 1. The first extraction read 63.4 mV of residue error at tt. xp and xn ran beside clock and bottom-plate wires, and xn coupled 12.7 fF to ps_b against 0.4 fF on xp, about 50 mV of offset. A mirror-symmetric floorplan with the top plates on their own level in the first channel, crossed by no other net's stub, brought it to 4.7 mV with 0.4 mV of offset and a gain error of -0.84 %.
 2. The auto-zero switch joins a top plate to an output, and the coupling of its two diffusion strips lies in parallel with Cf. 2.9 fF cost about 0.67 % of the stage gain. The strips stay on local interconnect and contact 40 % of each finger, which leaves 0.40 fF. The diffusion resistance that this adds is not in a capacitance-only extraction, and signoff's resistance extraction of stage_full stops because it joins vssa to vssd through the substrate. At the kit's 120 ohm per square of n+ diffusion, the uncontacted part of a 6 um finger adds well under 500 ohm at either end. A residue run at ff_hot with 500 ohm in series with both ends of every auto-zero finger, added to the extracted netlist of commit 7466291, read 1.906 mV against 1.931 mV without them (offset 0.373 against 0.377 mV, gain error -0.331 against -0.332 %), so the strips cost no residue.
 3. Moving the CMFB capacitors next to the CMFB switches cut the output wiring from 200 to 100 fF (4.67 to 3.76 mV), and 1.5 um of spacing around the stage inputs and outputs brought ff_hot from 2.06 to 1.98 mV.
-4. The comparator bench loads each latch output and select line with 3 fF, while the extraction of stage_full gives 22 to 27 fF on h, h_b, l and l_b, 42 to 62 fF on the select lines and 4 to 26 fF on the inner nodes of each comparator. The comparator deck with every extracted net capacitance added to ground (plain ngspice of the signoff deck, schematic comparators) reads 3.19 ns at 10 mV and 3.61 ns at 1 mV at ss_cold, and 2.06 ns at 10 mV at ff_hot. The old decode with the old extraction read 4.31, 4.68 and 2.71 ns. The same runs put the thresholds up to 17 mV away from the schematic ones, with the old layout and the new alike. The decision rows are judged on the schematic comparator and the bench's own loads, so they do not see the wiring yet.
+4. The comparator bench loads each latch output and select line with 3 fF, while the extraction of stage_full gives 22 to 27 fF on h, h_b, l and l_b, 42 to 62 fF on the select lines and 4 to 26 fF on the inner nodes of each comparator. The comparator deck with every extracted net capacitance added to ground (plain ngspice of the signoff deck, schematic comparators) reads 3.19 ns at 10 mV and 3.61 ns at 1 mV at ss_cold, and 2.06 ns at 10 mV at ff_hot. The old decode with the old extraction read 4.31, 4.68 and 2.71 ns. The same runs put the thresholds up to 17 mV away from the schematic ones, with the old layout and the new alike. The comparator bench now loads the latch outputs and the select lines, and the clkgen bench stage_full's clock nets, with each net's whole extracted capacitance taken to ground (extraction of commit 83f0550). The decision at 10 mV then takes 1.545, 2.163 and 1.263 ns at tt, ss_cold and ff_hot, and at 1 mV 1.613, 2.309 and 1.312 ns, while the clock rows stay met with a non-overlap of 1.694 to 4.829 ns and a gap of at least 0.764 ns (`signoff sim signoff/adc.toml comparator clkgen --corner tt,ss_cold,ff_hot --samples 0`, commit 18cfe09). The comparators' inner nodes are still unloaded in the bench. The decode row lies at the foot of the cell and the reference switches near its head, so each select line crosses the whole cell, and the metal3 tracks of the latch outputs run out to spines far from their pins. The 10 mV row stays open until the decode sits beside the reference switches and the comparators, and the comparator bench runs on the drawn stage_full.
 
 ## Whole converter
 
