@@ -20,10 +20,12 @@ The whole macro now runs at about 12 CPU minutes per simulated microsecond (conv
 
 ## What would cut it
 
+Most of the whole-macro time goes into short steps around clock and comparator edges. In the CI run of commit cc24205, ngspice took 21,324 time points for the 2.7 us of the convert run at tt, and only 4,630 of them (22 %) ran at the 0.5 ns ceiling that the print step sets, although they covered 86 % of the simulated time. The ramp (18 to 21 %), wake (25 %) and residue runs (48 %) show the same split. A higher ceiling can therefore save at most about a tenth of the points in a whole-macro run. The same convert and wake decks with a 1 ns print step, run at tt on commit 1400617 (`signoff sim` of a copy of both decks), gave the same figures (0.649 LSB, 1.733 mW, wake 0.900 us) with 11 to 12 % fewer points (19,000 and 14,959 against 21,324 and 17,038). They ran beside six other simulations and took 42 and 33 minutes, so the saving in CPU time was not measured, and the step was left at 0.5 ns.
+
 | Change | Effect, measured or expected |
 |---|---|
-| Gear integration only around the wake sequence, or a 0.25 ns step ceiling only in the clock generator's flops, instead of Gear everywhere | up to the 25 % that Gear costs; not measured |
-| A reduced extraction of stage_full, with the coupling capacitors under a threshold merged to ground | fewer nodes in each instance; must be checked against the residue rows, which keep only 0.07 mV of margin at ff_hot |
-| The ramp run split in two runs of 20 conversions, each from its own wake | halves the longest run and so the wall time on 8 cores, at about 10 % more CPU for the second wake |
-| A 1 ns print step, so that ngspice's step ceiling rises from 0.5 to 1 ns | 13 % less on an 800 ns whole-macro window in the first cut; the flop glitch must be checked again |
-| reltol 2e-3 instead of 1e-3 | 14 % less on the same window in the first cut; the residue accuracy must be checked again |
+| Gear integration only around the wake sequence, or a 0.25 ns step ceiling only in the clock generator's flops, instead of Gear everywhere | up to the 25 % that Gear costs; ngspice sets the method for the whole circuit, so this needs the flop fixed rather than the integrator |
+| A 1 ns print step | 11 to 12 % fewer time points in convert and wake at tt with the same figures; the wake flop's behaviour at the larger step across the mismatch run is not checked |
+| reltol 2e-3 instead of 1e-3 | 14 % less on an 800 ns window in the first cut; the residue rows keep too little margin at ff_hot for a looser tolerance |
+| The ramp run split in two runs of 20 conversions, each from its own wake | halves the longest run and so the wall time on 8 cores; the locked ramp row names one bench, so it cannot be split without a second bench that the row does not read |
+| A reduced extraction of stage_full | signoff's extraction keeps every coupling capacitance and one device per finger (366 devices against 195 in LVS); a smaller netlist would have to come from a drawing with fewer fingers, which the matching of the input pair and the switches does not allow |
