@@ -10,7 +10,7 @@ load stage_full
 
 # devices as in the leaf schematics: type, total width, length, fingers
 set size(ota_input)      {nl 32 0.5 4}
-set size(ota_cascode_n)  {n 100 0.5 10}
+set size(ota_cascode_n)  {n 100 0.75 10}
 set size(ota_cascode_p)  {p 50 0.5 5}
 set size(ota_load)       {p 50 0.5 5}
 set size(ota_tail)       {n 40 0.5 40}

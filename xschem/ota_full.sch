@@ -7,7 +7,7 @@ E {}
 T {telescopic core} 0 -160 0 0 0.3 0.3 {}
 T {input pair 3 uA/um, no wider so the auto-zero loop keeps its margin at ss_cold} -40 -120 0 0 0.2 0.2 {}
 T {tail 200 uA at code 4, 1 um fingers as the bias diode} 1000 -120 0 0 0.2 0.2 {}
-T {wide nmos cascode, vdsat 75 mV for the 0.65 V output low} 360 -90 0 0 0.2 0.2 {}
+T {nmos cascode at L 0.75 for gain at the 0.65 V output low, longer costs auto-zero margin at ss_cold} 360 -90 0 0 0.2 0.2 {}
 T {pmos cascode, 2 uA/um} 760 -90 0 0 0.2 0.2 {}
 T {loads split between vbp and cmfb, 1 uA/um at 0.33 V} 1200 -90 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=dp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=0.5 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=0.75 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=vbcn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=dn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=0.5 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=0.75 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
