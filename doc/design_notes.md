@@ -23,7 +23,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 7. vbcp took 253 ns to reach 1 % at ss_cold, because its band is only about 1.3 mV and the cmfb nodes couple into it as they settle. A 20 uA diode brings it to 247 ns, which is marginal against the 0.25 us line.
 8. The auto-zero phase margin of ota_scaled was 59.7 deg at ss_cold. Narrower input pairs (W = 32 and 12) raised it to 63.4 deg without loss of gain.
 9. The CM loop closed inside the OTA leaf, so no probe outside the cell could break it. The CMFB network output (cmfb) and the gates of the CMFB-driven loads (cmfb_gate) are now separate ports, joined in the stage netlists, and the loop bench breaks the loop there.
-10. The loop bench gave no figure at the crossing of ff, 1.89 V and -40 C, because the input pairs of both OTAs fell short of its saturation line (vdsat plus 50 mV) in both phases. At the end of auto-zero ota_full's pair had 0.127 V across it against a vdsat of 0.087 V, and ota_scaled's 0.136 V against 0.090 V. The pair's drain sits at vbcn less the cascode Vgs and its source at the input common mode less the pair's own Vgs. The two Vgs move alike with temperature, but vbcn came from a long diode deep in strong inversion, whose overdrive grows with temperature. vbcn rose from 1.132 V at ff_cold_high to 1.244 V at ff_hot_low, and the drain sat at 0.383 V at the crossing against 0.546 V at ff_hot. The diode now stands on a 6 kohm xhigh_po resistor, whose resistance falls by about a quarter from -40 to 85 C, and it is wider (W = 2.2) with a third more current. Both OTAs are unchanged. vbcn is now 1.172 V at ff_cold_high and 1.262 V at ff_hot_low, 1.246 V at tt and unchanged at ff_hot (1.254 V), where the resistor's low corner takes back the rise. Both pairs then clear the line by at least 22 mV at the crossing, with margins of 79.22 deg (differential) and 91.2 deg (common mode). The vbcn leg draws 16.8 uA at tt instead of 12.7 uA (operating point of the loop deck at tt), and the extra current keeps vbcn settling in 198 to 214 ns over the corners and crossings, against 205 to 234 ns before. The resistor moves vbcn with the passives corner, so ff_passives_high sits 40 mV higher (1.294 V), which takes headroom from the NMOS cascode at the 0.65 V output low. There stage one's residue error rose from 0.946 to 1.021 mV (`signoff sim signoff/crossings.toml residue --corner ff_passives_high`, the before figure from the same deck with the former bias cell). Stage one's residue error went from 1.331 to 1.301 mV at tt and from 1.931 to 1.894 mV at ff_hot. The figures come from `signoff sim signoff/crossings.toml loop` and `bias`, `signoff sim signoff/adc.toml loop` and `bias`, and `signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0`.
+10. The loop bench gave no figure at the crossing of ff, 1.89 V and -40 C, because the input pairs of both OTAs fell short of its saturation line (vdsat plus 50 mV) in both phases. At the end of auto-zero ota_full's pair had 0.127 V across it against a vdsat of 0.087 V, and ota_scaled's 0.136 V against 0.090 V. The pair's drain sits at vbcn less the cascode Vgs and its source at the input common mode less the pair's own Vgs. The two Vgs move alike with temperature, but vbcn comes from a long diode deep in strong inversion, whose overdrive grows with temperature. vbcn rose from 1.132 V at ff_cold_high to 1.244 V at ff_hot_low, and the drain sat at 0.383 V at the crossing against 0.546 V at ff_hot (`signoff sim signoff/crossings.toml loop --corner ff_cold_high`, commit 7466291). A 6 kohm xhigh_po resistor under the diode, whose resistance falls by about a quarter from -40 to 85 C, with the diode at W 2.2 and a third more current, brought vbcn to 1.172 V at the crossing and both pairs 22 mV clear of the line (79.22 and 91.2 deg), with the other corners unchanged (commit dbbbb66). Once ota_full's NMOS cascodes went to L 0.75 (whole-converter note 9), the power-down bench found 2.4 mA at tt, 85 C flowing out of the bias cell's vdda pin with that resistor leg, and 3.7 and 4.4 mA at tt and ff_hot with the leg scaled to six times pref, in an operating point that ngspice reached by gmin stepping (`signoff sim signoff/adc.toml powerdown --samples 0`, commit 306112c for the scaled leg, and the same tree with the bias cell of dbbbb66). The bias cell alone in power-down draws 0.2 nA in the same corner, and the same tree without the resistor reads 0.445, 0.245 and 1.712 uA. The cause is not isolated, so the resistor is out again, the vbcn leg is the 30 uA diode of whole-converter note 9, and the crossing stays open in signoff/pending.
 
 ## Comparator, switches and clocks
 
