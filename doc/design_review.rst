@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Every OTA budget holds at code 1. The trim law is (8 + c)/12.
      - Recorded sweep of residue and loop at codes 1 to 7 at every corner; the model bench prints DNL and residue for every code.
-     - codes 1, 4 and 7 met at every corner on the schematic stage_full (``doc/trim_sweep.md``); codes 2, 3, 5 and 6 and the model open
+     - codes 1 and 7 met at every corner on the schematic stage_full (``doc/trim_sweep.md``); on the extracted stage_full at ff_hot, code 7 read 1.995 mV before ota_full's L 0.75 cascodes and 1.819 mV after them (design notes, whole converter, note 9); the whole sweep on the extracted stage and the model open
    * - 2
      - When only code 7 passes, adding one code of margin wraps TRIM[2:0] to 0.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Both phases are designed for 60 deg DM and 45 deg CM. The loop bench reports the worse phase.
      - ``loop`` bench, both OTAs, both phases, every corner.
-     - met at code 4 (69.4 deg worst, ss_cold, auto-zero) and at code 1 (68.4 deg)
+     - met at code 4 (65.4 deg worst, ss_cold, auto-zero, with ota_full's L 0.75 cascodes), and at codes 1 and 7 (67.8 and 63.2 deg in runs of the loop deck at ss_cold)
    * - 4
      - An AC analysis of the MDAC has no DC path at the OTA inputs or the CMFB node, so the operating point can rail and the phase margin means nothing.
      - serious
@@ -48,19 +48,19 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Faults go on short rows. The wake run ends at 2.4 us. Each bench's CPU time is recorded.
      - CPU time table in ``doc/cpu_time.md``.
-     - open, the whole-macro rate rose to about 12 CPU minutes per microsecond with Gear integration and the extracted stage_full (``doc/cpu_time.md``)
+     - open: the CI run takes 73 minutes on 8 cores and 528 CPU minutes, about 270 minutes on two cores; the whole macro runs at about 11 CPU minutes per microsecond with Gear integration and the extracted stage_full, and a larger step ceiling would save at most a tenth (``doc/cpu_time.md``)
    * - 7
      - Cs to Cf mismatch was argued from the older MIM coefficient of 2.8 % over the root of the area.
      - rejected in part
      - sign-off simulates the combined models at 0.47 % over the root of the area, about 0.37 mV at 3 sigma for 400 fF.
      - ``residue_mismatch`` row; residue inputs either side of both decision levels.
-     - met (1.48 mV worst of ten samples, stage_full extracted)
+     - met (1.315 mV worst of ten samples, mean plus three sigma 1.43 mV, stage_full extracted)
    * - 8
      - 62 dB of OTA gain gives 0.8 to 0.9 mV of residue error at full swing.
      - minor
      - At least 66 dB at 0.5 V differential output at every corner and code.
      - Gain-versus-swing block run; residue at both ends of full scale at ss_cold and ff_hot.
-     - open
+     - open: a dc sweep of ota_full at ff_hot and code 4 gave 55.6 dB at 0.48 V before the L 0.75 cascodes, which cut the residue's gain error from -0.33 to -0.29 %; the block run of the model bench is not built
    * - 9
      - The EN synchroniser stays clocked in power-down and draws about 0.8 uA.
      - minor
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - No device may sit in a bin that fails the parameter check. clkgen's chains use clkdlybuf4s50_1 and clkdlybuf4s15_1.
      - ``modelcheck`` row, every device size of the listed cells, the extracted stage_full and the kit cells in use, at every corner and at -40, 27 and 85 C; ``powerdown`` row at every corner; every ss_cold row rerun.
-     - met: modelcheck finds no failing bin among 45 sizes at any corner and temperature, and power-down reads 0.45, 0.25 and 1.71 uA at tt, ss_cold and ff_hot
+     - met: modelcheck finds no failing bin at any corner and temperature, and power-down reads 0.45, 0.25 and 1.71 uA at tt, ss_cold and ff_hot
    * - 15
      - The logic took the raw CLK pin. Its 37 flops, clocked at 10 MHz in power-down, would draw 8.6 to 9.5 uA from their clock pins once gates replace d_cosim.
      - serious
@@ -108,13 +108,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Every leaf stays listed as a schematic. Only stage_full gets a layout, and the decks drop their own copy of it.
      - ``loop`` row at every corner with stage_full drawn.
-     - met: 78.9, 69.4 and 79.0 deg DM and 92.0, 93.8 and 91.7 deg CM with stage_full drawn
+     - met: 75.7, 65.4 and 75.3 deg DM and 92.0, 93.8 and 91.7 deg CM with stage_full drawn
    * - 17
      - The cells that can replace dlygate4sd3 vary 2.2 to 2.6 times between ff_hot and ss_cold, more than the 1.5 to 4 ns non-overlap window allows. The early-to-late gap falls to about 0.3 ns at ff, -40 C and 1.89 V.
      - serious
      - Non-overlap 1.5 to 5 ns and an early-to-late gap of at least 0.6 ns at every corner and crossing.
      - ``clkgen`` bench and its rows at every corner; the recorded crossings run.
-     - met: non-overlap 1.63 to 4.66 ns and gap at least 0.73 ns at the corners, 1.555 ns and 0.698 ns at the thinnest crossing
+     - met at the corners: non-overlap 1.694 to 4.829 ns and gap at least 0.764 ns with stage_full's extracted clock wiring; 1.555 ns and 0.698 ns at the thinnest crossing before that wiring was added, and the crossings run is not repeated yet
    * - 18
      - The trim steps upward and must test code 0 to be able to write 1, but the block runs covered codes 1 to 7 only.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - Decision and decode within the shortest non-overlap at 10 mV overdrive at ss_cold, and within 3 ns at 1 mV.
      - ``comparator`` bench and its rows at every corner.
-     - open: 1.557 ns at ss_cold against 1.5 ns, listed in ``signoff/pending``; 1.7 ns at 1 mV is met
+     - open: the one-gate decode reads 1.177 ns at ss_cold with the bench's former 3 fF loads, and 2.163 ns (1.545 ns at tt) with the extracted wiring of the latch outputs and select lines, listed in ``signoff/pending``; 2.309 ns at 1 mV is met
    * - 20
      - Block runs with wake and eight inputs would take 25 to 30 CPU minutes per corner, too long for the model bench.
      - minor
@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - reviewed change
      - Each stage's comparators strobe on its late sampling phase, after the top plates opened on the early one. The residue counts 0.2 ns before the next stage's early phase falls.
      - ``residue`` and ``residue_mismatch`` rows.
-     - met: residue 1.33, 1.28 and 1.93 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.48 mV worst of ten mismatch samples
+     - met: residue 1.21, 1.19 and 1.76 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.32 mV worst of ten mismatch samples
    * - B
      - Change of the first cut: the CM loop closed inside the OTA leaf, so no probe could break it. A stage netlist that fails to join the two new ports leaves the OTA's loads floating.
      - reviewed change

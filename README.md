@@ -15,38 +15,38 @@ The instant-on wake sets the design apart. In power-down every bias line is clam
 
 ## Results
 
-Every figure below was made by the CI run of commit cc24205 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 76.5 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row and in the residue rows. Every other block is simulated from its schematic, with estimated wire loads. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
+Every figure below was made by the CI run of commit 6e85780 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 73.4 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row and in the residue rows. Every other block is simulated from its schematic, with estimated wire loads, and the comparator and clkgen benches load the nets they reach with stage_full's extracted wiring. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.649 LSB | | | extracted | met |
-| power while converting | 6 mW | 1.733 mW | | | extracted | met, logic not counted |
+| power while converting | 6 mW | 1.760 mW | | | extracted | met, logic not counted |
 | ramp, worst code error of 40 conversions | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | extracted | met |
 | wake, enable to first correct code, either CMFB start | 2 us | 0.900 us | 0.900 us | 0.900 us | extracted | met |
 | wake_stretch | 1 us | 0.900 us | 0.900 us | 0.900 us | extracted | met (stretch) |
-| residue, stage one at the end of amplification | 2 mV | 1.331 mV | 1.284 mV | 1.931 mV | extracted | met |
-| residue_mismatch, worst of ten samples | 2 mV | 1.483 mV | | | extracted | met |
-| powerdown, every pin, 85 C | 5 uA | 0.446 uA | 0.245 uA | 1.712 uA | extracted | met |
-| stability_dm, worst OTA and phase | 60 deg | 78.90 deg | 69.42 deg | 78.98 deg | schematic | met |
+| residue, stage one at the end of amplification | 2 mV | 1.209 mV | 1.186 mV | 1.762 mV | extracted | met |
+| residue_mismatch, worst of ten samples | 2 mV | 1.315 mV | | | extracted | met |
+| powerdown, every pin, 85 C | 5 uA | 0.445 uA | 0.245 uA | 1.712 uA | extracted | met |
+| stability_dm, worst OTA and phase | 60 deg | 75.70 deg | 65.42 deg | 75.33 deg | schematic | met |
 | stability_cm, worst OTA and phase | 45 deg | 91.99 deg | 93.77 deg | 91.72 deg | schematic | met |
 | modelcheck, sizes in a failing model bin, at -40, 27 and 85 C | 0 | 0 | 0 | 0 | schematic and extracted | met |
-| clkgen non-overlap, shortest and longest | 1.5 to 5 ns | 2.115 to 3.473 ns | 2.993 to 4.662 ns | 1.626 to 2.813 ns | schematic | met |
-| clkgen early-to-late gap | 0.6 ns | 0.905 ns | 1.175 ns | 0.726 ns | schematic | met |
-| comparator offset sigma, ten samples, +Vref/4 and -Vref/4 | 15 mV | 7.51 and 6.92 mV | | | schematic | met |
-| comparator decision at 10 mV overdrive, through the decode | 1.5 ns | 1.228 ns | 1.557 ns | 1.066 ns | schematic | not met at ss_cold |
-| comparator decision at 1 mV overdrive | 3 ns | 1.297 ns | 1.696 ns | 1.116 ns | schematic | met |
-| bias lines within 1 % after EN | 250 ns | 218.9 ns | 219.8 ns | 220.7 ns | schematic | met |
+| clkgen non-overlap, shortest and longest | 1.5 to 5 ns | 2.132 to 3.555 ns | 3.013 to 4.829 ns | 1.694 to 2.928 ns | schematic, extracted stage_full wiring | met |
+| clkgen early-to-late gap | 0.6 ns | 0.925 ns | 1.193 ns | 0.764 ns | schematic, extracted stage_full wiring | met |
+| comparator offset sigma, ten samples, +Vref/4 and -Vref/4 | 15 mV | 7.53 and 6.93 mV | | | schematic | met |
+| comparator decision at 10 mV overdrive, through the decode | 1.5 ns | 1.545 ns | 2.163 ns | 1.263 ns | schematic, extracted output wiring | not met at tt and ss_cold |
+| comparator decision at 1 mV overdrive | 3 ns | 1.613 ns | 2.309 ns | 1.312 ns | schematic, extracted output wiring | met |
+| bias lines within 1 % after EN | 250 ns | 187.1 ns | 207.8 ns | 182.5 ns | schematic | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | met |
 | stage_full alone: DRC errors, LVS | 0, match | 0, match | | | layout | met |
-| stage_full alone: residue | 2 mV | 1.381 mV | 1.308 mV | 1.950 mV | extracted, schematic neighbours | open, see below |
+| stage_full alone: residue | 2 mV | 1.207 mV | 1.210 mV | 1.777 mV | extracted, schematic neighbours | open, see below |
 | model_dnl, model_sndr, model_agreement | | | | | | model not built |
 | logic_bench, flow_violations, flow_setup, flow_hold | | | | | | bench and flow not built |
 
-After that run the clkgen bench's stage_full load was corrected to the lone NMOS auto-zero switch that stage_full now has, which lightens pse_b. Its rows, rerun at the three corners on commit 83b5c7a with that change (`signoff sim signoff/adc.toml clkgen`), read a non-overlap of 2.133 to 3.475, 2.994 to 4.688 and 1.651 to 2.862 ns and a gap of 0.909, 1.170 and 0.754 ns at tt, ss_cold and ff_hot, all met.
+The comparator rows take the latch outputs and select lines with the wiring that the extraction of stage_full gives them, but the comparators' inner nodes without theirs, so the decision rows are still short of the drawn stage. The ten mismatch samples of the residue spread from 1.055 to 1.315 mV (mean 1.188 mV, sigma 0.079 mV, mean plus three sigma 1.43 mV).
 
 The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. The rows of stage_full's own configuration need the residue bench's neighbours (clkgen, bias, stage_scaled), which stay schematics, so signoff holds its residue row open although stage_full itself is extracted there too. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
 
-The layout of stage_full (136 x 298 um, 40,515 um2) is drawn by `layout/stage_full.tcl`. The eight 200 fF units of Cs and Cf sit in one row inside a ring of dummies, each side a common-centroid Cs Cf Cf Cs group, the N side mirroring the P side. The OTA input pair is interdigitated between dummies, and the switch sets, the OTA and the CMFB rows are mirror images about one axis.
+The layout of stage_full (136 x 299 um, 40,733 um2) is drawn by `layout/stage_full.tcl`. The eight 200 fF units of Cs and Cf sit in one row inside a ring of dummies, each side a common-centroid Cs Cf Cf Cs group, the N side mirroring the P side. The OTA input pair is interdigitated between dummies, and the switch sets, the OTA and the CMFB rows are mirror images about one axis.
 
 ![stage_full layout](doc/stage_full_layout.png)
 

@@ -1,22 +1,23 @@
 # CPU time
 
-Every ngspice run is single-threaded, and `signoff run` starts as many runs at once as the machine has cores. The times below come from the CI run of commit cc24205 on 2026-12-21 (`bash .ci/run` in a fresh clone on the 8-core development machine). The whole CI run took 76.5 minutes of wall time and 548 CPU minutes, of which `signoff run signoff/adc.toml` took 67 minutes and `signoff run signoff/stage_full.toml` 8.5 minutes. Each time is the wall time of one run while eight runs shared the cores, so it is close to the CPU time of that run.
+Every ngspice run is single-threaded, and `signoff run` starts as many runs at once as the machine has cores. The times below come from the CI run of commit 6e85780 on 2026-12-21 (`bash .ci/run` in a fresh clone on the 8-core development machine). The whole CI run took 73.4 minutes of wall time and 528 CPU minutes, of which `signoff run signoff/adc.toml` took 64 minutes and `signoff run signoff/stage_full.toml` 9 minutes. Each time is the wall time of one run while eight runs shared the cores, so it is close to the CPU time of that run.
 
 | Bench | Circuit | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| convert | whole macro, stage_full extracted | 2.7 us | 31.7 min | | |
-| ramp | the same | 5.0 us | 62.0 min | 67.0 min | 56.5 min |
-| wake, per CMFB start | the same | 2.4 us | 25.1 and 24.6 min | 27.3 and 29.2 min | 22.9 and 22.4 min |
-| residue | stages 1 and 2 extracted, stage 3, clkgen, bias | 2.2 us | 9.0 min | 8.1 min | 7.9 min |
-| residue, each of ten mismatch samples | the same | 2.2 us | 7.9 to 9.5 min | | |
-| powerdown, at 85 C | whole macro, EN low | 1.0 us | 2.1 min | 2.3 min | 2.2 min |
-| clkgen | clkgen into the switch loads of six stages | | 4.7 min | 4.6 min | 4.5 min |
-| comparator, and each of ten samples | one comparator with its decode | | 1.4 to 1.8 min | 1.4 min | 1.4 min |
-| loop | two MDACs, transient and AC | 1.1 us | 0.8 min | 1.0 min | 0.8 min |
+| convert | whole macro, stage_full extracted | 2.7 us | 28.7 min | | |
+| ramp | the same | 5.0 us | 57.1 min | 61.5 min | 53.3 min |
+| wake, per CMFB start | the same | 2.4 us | 23.3 and 23.2 min | 25.3 and 25.4 min | 22.6 and 22.1 min |
+| residue | stages 1 and 2 extracted, stage 3, clkgen, bias | 2.2 us | 8.0 min | 7.8 min | 8.2 min |
+| residue, each of ten mismatch samples | the same | 2.2 us | 8.1 to 9.3 min | | |
+| residue of stage_full's own configuration | the same | 2.2 us | 8 min | 8 min | 7 min |
+| powerdown, at 85 C | whole macro, EN low | 1.0 us | 1.9 min | 2.0 min | 2.1 min |
+| clkgen | clkgen into the switch loads of six stages | | 4.6 min | 4.7 min | 4.5 min |
+| comparator, and each of ten samples | one comparator with its decode | | 1.8 to 2.4 min | 2.1 min | 2.0 min |
+| loop | two MDACs, transient and AC | 1.1 us | 0.7 min | 0.9 min | 0.6 min |
 | bias, modelcheck (nine runs), logic | block, operating points, RTL | | under 1 min each | | |
-| planted fault ota_cascode_wide | loop at every corner | | under 1 min each | | |
+| planted faults ota_cascode_wide and layout_cf_to_cs | loop at every corner, LVS | | 1 min and 0.2 min | | |
 
-The whole macro now runs at about 12 CPU minutes per simulated microsecond (convert 11.7, ramp 11.3 to 13.4), against 6.7 to 7.1 in the first cut. Two changes of this tree cost it. Gear integration, which the fixture sets because trapezoidal steps of 0.5 ns let a wake flop flip at a clock edge (design notes, whole converter, note 7), costs about 25 %, measured on a 750 ns residue run of one mismatch sample (1.45 against 1.93 CPU minutes). The extracted stage_full brings 969 capacitors and 366 device instances, one for each finger, into each of its two instances, and costs the rest. The models configuration adds up to about 530 CPU minutes, ramp 186, wake 151, residue and its mismatch run 114, convert 32, the block benches 40 and the rest 10. On 8 cores the longest single run, a ramp of 67 minutes, sets the wall time. On 2 cores the same work would take about 270 minutes, well over the 120 minutes that CI allows, so the rate must come down before the model bench and the logic as gates are added.
+The whole macro runs at about 11 CPU minutes per simulated microsecond (convert 10.6, ramp 10.7 to 12.3, wake 9.2 to 10.6), against 6.7 to 7.1 in the first cut. Gear integration, which the fixture sets because trapezoidal steps of 0.5 ns let a wake flop flip at a clock edge (design notes, whole converter, note 7), costs about 25 %, measured on a 750 ns residue run of one mismatch sample (1.45 against 1.93 CPU minutes). The extracted stage_full brings its coupling capacitors and one device instance for each finger into each of its two instances, and costs the rest. The models configuration adds up to about 505 CPU minutes, ramp 172, wake 142, residue and its mismatch run 110, convert 29 and the block benches 48. On 8 cores the longest single run, a ramp of 62 minutes, sets the wall time. On 2 cores the same work would take about 265 minutes, well over the 120 minutes that CI allows, so the rate must come down before the model bench and the logic as gates are added.
 
 ## What would cut it
 
@@ -28,4 +29,4 @@ Most of the whole-macro time goes into short steps around clock and comparator e
 | A 1 ns print step | 11 to 12 % fewer time points in convert and wake at tt with the same figures; the wake flop's behaviour at the larger step across the mismatch run is not checked |
 | reltol 2e-3 instead of 1e-3 | 14 % less on an 800 ns window in the first cut; the residue rows keep too little margin at ff_hot for a looser tolerance |
 | The ramp run split in two runs of 20 conversions, each from its own wake | halves the longest run and so the wall time on 8 cores; the locked ramp row names one bench, so it cannot be split without a second bench that the row does not read |
-| A reduced extraction of stage_full | signoff's extraction keeps every coupling capacitance and one device per finger (366 devices against 195 in LVS); a smaller netlist would have to come from a drawing with fewer fingers, which the matching of the input pair and the switches does not allow |
+| A reduced extraction of stage_full | signoff's extraction keeps every coupling capacitance and one device per finger (396 device instances against 195 devices in LVS); a smaller netlist would have to come from a drawing with fewer fingers, which the matching of the input pair and the switches does not allow |
