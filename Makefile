@@ -94,7 +94,7 @@ crossings: views
 	$(CROSSINGS_RUN) > $(BUILD)/crossings.log 2>&1; status=$$?; \
 	cat $(BUILD)/crossings.log; \
 	$(PYTHON) bench/crossings.py signoff/crossings.toml $(BUILD)/signoff/crossings $(BUILD)/crossings.log \
-		doc/crossings.md --command "$(CROSSINGS_RUN)" || exit 1; \
+		doc/crossings.md --command "$(CROSSINGS_RUN)" --commit "$$(git rev-parse --short HEAD)" || exit 1; \
 	exit $$status
 
 clean:

@@ -43,7 +43,7 @@ def figures(spec, names):
     return values, order
 
 
-def report(config, out, log, command):
+def report(config, out, log, command, commit=None):
     if not log.is_file():
         raise ReportError(f"no run log {log}")
     table = out / "spec" / "table.md"
@@ -64,8 +64,8 @@ def report(config, out, log, command):
             "specification's ranges of process, supply, temperature and passives allow. Each figure is on "
             "transistors, with stage_full extracted from its layout and every other block from its schematic, "
             "and with the trim code that trim/codes.spice gives the process.", "",
-            f"This file was written by `python3 bench/crossings.py` from the run `{command}`, "
-            f"whose log ends in {verdict}", "",
+            f"This file was written by `python3 bench/crossings.py` from the run `{command}`"
+            + (f" on commit {commit}" if commit else "") + f", whose log ends in {verdict}", "",
             "## Corners", "",
             "| Crossing | Process | Supply | Temperature | Resistors and capacitors |",
             "|---|---|---|---|---|"]
@@ -94,9 +94,10 @@ def main(argv=None):
     parser.add_argument("log", type=Path, help="the run's printed output")
     parser.add_argument("report", type=Path)
     parser.add_argument("--command", required=True, help="the command that made the run")
+    parser.add_argument("--commit", help="the commit that the run simulated")
     args = parser.parse_args(argv)
     try:
-        text = report(args.config, args.out, args.log, args.command)
+        text = report(args.config, args.out, args.log, args.command, args.commit)
     except (ReportError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

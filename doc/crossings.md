@@ -2,7 +2,7 @@
 
 The shortest bench of each block runs once, outside CI, at the crossings that the specification's ranges of process, supply, temperature and passives allow. Each figure is on transistors, with stage_full extracted from its layout and every other block from its schematic, and with the trim code that trim/codes.spice gives the process.
 
-This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6`, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit d87e5bf, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 ## Corners
 
