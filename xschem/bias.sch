@@ -10,7 +10,7 @@ T {vcmref legs 4/3 of the vbp legs, 20 uA at code 4 so every cmfb node slews ins
 T {load replicas 10 % denser than the ota loads to cancel their higher drain voltage} 380 -620 0 0 0.2 0.2 {}
 T {tail replica in 1 um fingers as the tails, 5 uA} 1180 80 0 0 0.2 0.2 {}
 T {cascode lines run from ibias untrimmed, so the input pair drain stays near 0.5 V at every code} 980 -620 0 0 0.2 0.2 {}
-T {long diode, its overdrive tracks the nmos cascode so the cascode source sits about 0.5 V up; 30 uA for the L 0.75 cascode gates of ota_full} 1780 80 0 0 0.2 0.2 {}
+T {diode of lower overdrive on a high_po resistor, 30 uA for the L 0.75 cascode gates of ota_full; the diode alone rises 1 mV/K, so the resistor carries part of vbcn and the input pairs stay saturated at -40 C} 1780 80 0 0 0.2 0.2 {}
 T {power-down clamps, minimum size for leakage} -40 700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=en}
@@ -224,13 +224,13 @@ C {devices/lab_pin.sym} 1420 -530 0 1 {name=l97 lab=vdda}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l98 lab=pref}
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l99 lab=vbcn}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l100 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M26 L=4.6 W=2.52 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M26 L=4.6 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l101 lab=vbcn}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l102 lab=vbcn}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l103 lab=vssa}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l103 lab=vbcn_r}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l104 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,3 +291,7 @@ C {devices/lab_pin.sym} 1220 800 0 1 {name=l132 lab=vdda}
 C {sky130_stdcells/inv_1.sym} 1500 800 0 0 {name=x1 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1460 800 0 0 {name=l133 lab=en}
 C {devices/lab_pin.sym} 1540 800 0 1 {name=l134 lab=en_b}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 300 0 0 {name=R1 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 270 0 1 {name=l135 lab=vbcn_r}
+C {devices/lab_pin.sym} 1800 330 0 1 {name=l136 lab=vssa}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l137 lab=vssa}

@@ -23,7 +23,8 @@ Each entry is a design failure met while building odile-stage, with its cause an
 7. vbcp took 253 ns to reach 1 % at ss_cold, because its band is only about 1.3 mV and the cmfb nodes couple into it as they settle. A 20 uA diode brings it to 247 ns, which is marginal against the 0.25 us line.
 8. The auto-zero phase margin of ota_scaled was 59.7 deg at ss_cold. Narrower input pairs (W = 32 and 12) raised it to 63.4 deg without loss of gain.
 9. The CM loop closed inside the OTA leaf, so no probe outside the cell could break it. The CMFB network output (cmfb) and the gates of the CMFB-driven loads (cmfb_gate) are now separate ports, joined in the stage netlists, and the loop bench breaks the loop there.
-10. The loop bench gave no figure at the crossing of ff, 1.89 V and -40 C, because the input pairs of both OTAs fell short of its saturation line (vdsat plus 50 mV) in both phases. At the end of auto-zero ota_full's pair had 0.127 V across it against a vdsat of 0.087 V, and ota_scaled's 0.136 V against 0.090 V. The pair's drain sits at vbcn less the cascode Vgs and its source at the input common mode less the pair's own Vgs. The two Vgs move alike with temperature, but vbcn comes from a long diode deep in strong inversion, whose overdrive grows with temperature. vbcn rose from 1.132 V at ff_cold_high to 1.244 V at ff_hot_low, and the drain sat at 0.383 V at the crossing against 0.546 V at ff_hot (`signoff sim signoff/crossings.toml loop --corner ff_cold_high`, commit 7466291). A 6 kohm xhigh_po resistor under the diode, whose resistance falls by about a quarter from -40 to 85 C, with the diode at W 2.2 and a third more current, brought vbcn to 1.172 V at the crossing and both pairs 22 mV clear of the line (79.22 and 91.2 deg), with the other corners unchanged (commit dbbbb66). Once ota_full's NMOS cascodes went to L 0.75 (whole-converter note 9), the power-down bench found 2.4 mA at tt, 85 C flowing out of the bias cell's vdda pin with that resistor leg, and 3.7 and 4.4 mA at tt and ff_hot with the leg scaled to six times pref, in an operating point that ngspice reached by gmin stepping (`signoff sim signoff/adc.toml powerdown --samples 0`, commit 306112c for the scaled leg, and the same tree with the bias cell of dbbbb66). The bias cell alone in power-down draws 0.2 nA in the same corner, and the same tree without the resistor reads 0.445, 0.245 and 1.712 uA. The cause is not isolated, so the resistor is out again, the vbcn leg is the 30 uA diode of whole-converter note 9, and the crossing stays open in signoff/pending.
+10. The loop bench gave no figure at the crossing of ff, 1.89 V and -40 C, because the input pairs of both OTAs fell short of its saturation line (vdsat plus 50 mV) in both phases. At the end of auto-zero ota_full's pair had 0.127 V across it against a vdsat of 0.087 V, and ota_scaled's 0.136 V against 0.090 V. The pair's drain sits at vbcn less the cascode Vgs and its source at the input common mode less the pair's own Vgs. The two Vgs move alike with temperature, but vbcn comes from a long diode deep in strong inversion, whose overdrive grows with temperature. vbcn rose from 1.132 V at ff_cold_high to 1.244 V at ff_hot_low, and the drain sat at 0.383 V at the crossing against 0.546 V at ff_hot (`signoff sim signoff/crossings.toml loop --corner ff_cold_high`, commit 7466291). A 6 kohm xhigh_po resistor under the diode, whose resistance falls by about a quarter from -40 to 85 C, cleared both pairs (commit dbbbb66) but brought a power-down state of milliamperes, which note 11 traces to the resistor's model. The diode is now W 6 in two fingers at L 4.6, with less overdrive, on a high_po resistor of W 0.35 and L 7.5 (about 7 kohm), whose model is a plain resistor. In an operating point of the bias cell alone, vbcn goes from 1.134 V at ff_cold_high to 1.256 V at ff_hot without the resistor, and from 1.178 to 1.206 V with it. At ff_cold_high the input pairs now clear the saturation line by 24 mV (ota_full, both phases) and the margins read 76.67 and 91.21 deg (`signoff sim signoff/crossings.toml loop --corner ff_cold_high --samples 0`). The resistor makes vbcn follow the resistor corner, so at ff with high passives vbcn rises from 1.256 to 1.285 V and the residue there from 1.556 to 1.722 mV, while at ss 1.71 V 85 C it falls from 1.857 to 1.819 mV and at ff_hot from 1.762 to 1.738 mV (`signoff sim signoff/crossings.toml residue` and `signoff sim signoff/adc.toml residue`, `--samples 0`). The bias lines settle in 211 ns at ss_cold.
+11. The power-down state of note 10 came from the kit's xhigh_po model, not from the circuit. The model's body resistance is rbody (1 - bp2 + bp2 sqrt(1 + (bq2 Efac |V|)^2)) with bp2 = -0.1228, which turns negative above about 22 V across the body at L 0.9, so a solution far outside the model's range acts as a source. The power-down deck needs true gmin stepping for its operating point, and with the bias cell of dbbbb66 that operating point put vbcn_r, the node between the diode and the resistor, at 95.6 kV (plain ngspice `op` of the powerdown deck at tt and 85 C, bias nodes printed); the transient then read 2.384 mA out of the bias cell's vdda pin. A power-down clamp on vbcn_r did not remove it, because the residue deck at ff_hot then settled at 45.1 kV and its transient stopped at 2.5 ns with too small a time step. The xhigh_po resistor is not used anywhere, and the vbcn leg uses high_po instead (note 10), with which power-down reads 0.446 uA at tt and 1.712 uA at ff_hot (`signoff sim signoff/adc.toml powerdown --samples 0`).
 
 ## Comparator, switches and clocks
 
