@@ -38,7 +38,7 @@ The first three result columns are on the schematic stage_full with trapezoidal 
 
 ## EN pulse
 
-`make en-pulse` (`signoff sim signoff/records.toml en_pulse`) runs the whole macro with EN rising inside the synchroniser's setup window, EN low for 30 ns across a CLK falling edge at 1.33 us, and the input stepped from the centre of code 200 to the centre of code 60 20 ns before the pulse, so that a sample from before the pulse marked valid after it would read wrong. The run was made on the tree of commit 8bb10c4, with the schematic stage_full and trapezoidal integration.
+`make en-pulse` (`signoff sim signoff/records.toml en_pulse`) runs the whole macro with EN rising inside the synchroniser's setup window, EN low for 30 ns across a CLK falling edge at 1.33 us, and the input stepped from the centre of code 200 to the centre of code 60 20 ns before the pulse, so that a sample from before the pulse marked valid after it would read wrong. The run was made on the tree of commit c1a5bf0, with both stage_full instances extracted from the drawn cell, Gear integration and the vbcn leg on its high_po resistor. The earlier run on commit 8bb10c4, with the schematic stage_full and trapezoidal integration, gave the same counts and times.
 
 | Corner | Valid codes before the pulse | Valid codes after | Wrong valid codes | End of pulse to first correct code |
 |---|---|---|---|---|
