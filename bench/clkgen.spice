@@ -24,73 +24,25 @@ rclk clk_src clk 50
 ven en_src 0 pwl(0 0 30n 0 31n {vdd})
 ren en_src en 50
 
+.include $ROOT/netlist/stage_scaled.spice
+
 xdut clk en ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b preset preset_b ensync logic_clk vddd vssd clkgen
 
-* clock pins of one stage: sampling and reset switches, flip switches, OTA switches, comparators and decode
-.subckt clock_load_full ps ps_b pse pse_b pa pa_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd
-xsscp vcm bcsp ps ps_b vdda vssa sw_sample
-xsscn vcm bcsn ps ps_b vdda vssa sw_sample
-xsscfp vcm bcfp ps ps_b vdda vssa sw_sample
-xsscfn vcm bcfn ps ps_b vdda vssa sw_sample
-* stage_full auto-zeroes through a lone NMOS, so pse_b carries no load here
-xazp vcm pse xp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
-xazn vcm pse xn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
-xflp bcfp vcm pa pa_b vdda vssa sw_sample
-xfln bcfn vcm pa pa_b vdda vssa sw_sample
-* OTA held off, so that only its switches load the phases
-xota vcm vcm vcm vcm vcm vssa vssa vdda vdda vcm ps ps_b pa pa_b preset preset_b cmfb cmfb vdda vssa ota_full
-xcmph vrefp vrefn vrefp vcm ps_b h h_b vdda vssa comparator
-xcmpl vrefp vrefn vrefn vcm ps_b l l_b vdda vssa comparator
-xdecp pa_b h_b vssd vssd vddd vddd selp sky130_fd_sc_hd__nor2_2
-xdecpb h pa vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_2
-xdecn pa_b l vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_2
-xdecnb l_b pa vssd vssd vddd vddd seln_b sky130_fd_sc_hd__nand2_2
-xdec0 pa_b h l_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__nor3_2
-xdec0b l h_b pa vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_2
-cbcsp bcsp vssa 400f
-cbcsn bcsn vssa 400f
-cbcfp bcfp vssa 400f
-cbcfn bcfn vssa 400f
-* wiring of the drawn stage_full, each net's whole extracted capacitance taken to ground
-* (signoff run signoff/stage_full.toml, commit 83f0550)
-cwps ps vssd 62.6f
-cwps_b ps_b vssd 133.2f
-cwpse pse vssd 14.5f
-cwpa pa vssd 78.3f
-cwpa_b pa_b vssd 91.5f
-cwpreset preset vssd 64.8f
-cwpreset_b preset_b vssd 54.5f
-.ends
-
-.subckt clock_load_scaled ps ps_b pse pse_b pa pa_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd
-xsscp vcm bcsp ps ps_b vdda vssa sw_sample
-xsscn vcm bcsn ps ps_b vdda vssa sw_sample
-xsscfp vcm bcfp ps ps_b vdda vssa sw_sample
-xsscfn vcm bcfn ps ps_b vdda vssa sw_sample
-xazp vcm xp pse pse_b vdda vssa sw_reset
-xazn vcm xn pse pse_b vdda vssa sw_reset
-xflp bcfp vcm pa pa_b vdda vssa sw_sample
-xfln bcfn vcm pa pa_b vdda vssa sw_sample
-xota vcm vcm vcm vcm vcm vssa vssa vdda vdda vcm ps ps_b pa pa_b preset preset_b cmfb cmfb vdda vssa ota_scaled
-xcmph vrefp vrefn vrefp vcm ps_b h h_b vdda vssa comparator
-xcmpl vrefp vrefn vrefn vcm ps_b l l_b vdda vssa comparator
-xdecp pa h vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_1
-xdecn l pa_b vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_1
-xdec0 pa l h_b vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_1
-cbcsp bcsp vssa 100f
-cbcsn bcsn vssa 100f
-cbcfp bcfp vssa 100f
-cbcfn bcfn vssa 100f
-.ends
-
-* six stages and the flash, wired to the phases as in adc_top
-* the comparators see a full-scale input, so that none of them sits metastable
-xload1 ph1 ph1_b ph1e ph1e_b ph2 ph2_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd clock_load_full
-xload2 ph2 ph2_b ph2e ph2e_b ph1 ph1_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd clock_load_full
-xload3 ph1 ph1_b ph1e ph1e_b ph2 ph2_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd clock_load_scaled
-xload4 ph2 ph2_b ph2e ph2e_b ph1 ph1_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd clock_load_scaled
-xload5 ph1 ph1_b ph1e ph1e_b ph2 ph2_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd clock_load_scaled
-xload6 ph2 ph2_b ph2e ph2e_b ph1 ph1_b preset preset_b vcm vrefp vrefn vdda vssa vddd vssd clock_load_scaled
+* six stages and the flash, wired to the phases as in adc_top, stage_full as drawn
+* every stage's inputs and outputs are held at vcm and its OTA bias lines are off
+* the comparators of stages 1 to 6 then sit between their thresholds, so that none is metastable
+xload1 vcm vcm vcm vcm vrefp vrefn vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b preset preset_b
++ vssa vssa vdda vdda vcm h1 l1 vdda vssa vddd vssd stage_full
+xload2 vcm vcm vcm vcm vrefp vrefn vcm ph2 ph2_b ph2e ph2e_b ph1 ph1_b preset preset_b
++ vssa vssa vdda vdda vcm h2 l2 vdda vssa vddd vssd stage_full
+xload3 vcm vcm vcm vcm vrefp vrefn vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b preset preset_b
++ vssa vssa vdda vdda vcm h3 l3 vdda vssa vddd vssd stage_scaled
+xload4 vcm vcm vcm vcm vrefp vrefn vcm ph2 ph2_b ph2e ph2e_b ph1 ph1_b preset preset_b
++ vssa vssa vdda vdda vcm h4 l4 vdda vssa vddd vssd stage_scaled
+xload5 vcm vcm vcm vcm vrefp vrefn vcm ph1 ph1_b ph1e ph1e_b ph2 ph2_b preset preset_b
++ vssa vssa vdda vdda vcm h5 l5 vdda vssa vddd vssd stage_scaled
+xload6 vcm vcm vcm vcm vrefp vrefn vcm ph2 ph2_b ph2e ph2e_b ph1 ph1_b preset preset_b
++ vssa vssa vdda vdda vcm h6 l6 vdda vssa vddd vssd stage_scaled
 xflashlo vrefp vrefn vrefn vrefp ph1e_b f_lo f_lo_b vdda vssa comparator
 xflashmid vrefp vrefn vcm vcm ph1e_b f_mid f_mid_b vdda vssa comparator
 xflashhi vrefp vrefn vrefp vrefn ph1e_b f_hi f_hi_b vdda vssa comparator
