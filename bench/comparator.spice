@@ -5,10 +5,10 @@ odile-stage comparator: thresholds and decision time of stage one's two comparat
 
 * ramp_on selects the threshold ramps (1) or the overdrive steps (0)
 .param ramp_on = 1
-.param ramp_step = 2m
+.param ramp_step = 5m
 .param ramp_count = 40
-.param low_start = -0.165
-.param high_start = 0.085
+.param low_start = -0.225
+.param high_start = 0.025
 .param threshold_low = -0.125
 .param threshold_high = 0.125
 .param overdrive_big = 10m
@@ -33,28 +33,36 @@ odile-stage comparator: thresholds and decision time of stage one's two comparat
 .param ramp_p5 = {strobe_first + (second + lead) * period}
 .param ramp_p6 = {strobe_first + (second + lead + ramp_count) * period}
 
-* supplies, references and common mode as in the fixture
+* supplies as in the fixture
 vvdda vdda_src 0 {vdd}
 rvdda vdda_src vdda 0.5
 vvddd vddd_src 0 {vdd}
 rvddd vddd_src vddd 0.5
 vvssa vssa 0 0
 vvssd vssd 0 0
-vvrefp vrefp_src 0 1.15
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 0.65
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 50
 
-* strobe as stage one's ps_b, which rises as stage one's sampling phase ends
+* The references and common mode come straight from their sources. The stage's
+* reference switches close at the pa edge below, in the middle of the decision,
+* and through 50 ohm their charge moved vcm and vrefp by 6 to 9 mV at 0.6 ns.
+vvrefp vrefp 0 1.15
+vvrefn vrefn 0 0.65
+vvcm vcm 0 0.9
+
+* strobe as stage one's ps_b, with ps its complement
 vps_b ps_b_src 0 pulse(0 {vdd} 51n 1n 1n 49n 100n)
 rps_b ps_b_src ps_b 50
+vps ps_src 0 pulse({vdd} 0 51n 1n 1n 49n 100n)
+rps ps_src ps 50
 
-* amplifying phase held on, so the decode follows the latch at once
-vpa pa_src 0 {vdd}
+* In the steps pa rises with the strobe instead of one non-overlap later, so the decode
+* is enabled before the latch decides, and falls 1 ns before sampling starts. The
+* latch outputs hold the last decision through reset, so a select line can move at the
+* pa edge and again when the comparator flips. The ramps keep pa low, as it is when the
+* comparators decide in operation.
+.param pa_high = {vdd * (1 - ramp_on)}
+vpa pa_src 0 pulse(0 {pa_high} 51n 1n 1n 47n 100n)
 rpa pa_src pa 50
-vpa_b pa_b_src 0 0
+vpa_b pa_b_src 0 pulse({vdd} {vdd - pa_high} 51n 1n 1n 47n 100n)
 rpa_b pa_b_src pa_b 50
 
 * differential input around 0.9 V, each side through 50 ohm
@@ -95,46 +103,14 @@ vcmn cmn 0 0.9
 rinp srcp vinp 50
 rinn srcn vinn 50
 
-* stage one's comparators at +Vref/4 and -Vref/4
-xcmph vinp vinn vrefp vcm ps_b h h_b vdda vssa comparator
-xcmpl vinp vinn vrefn vcm ps_b l l_b vdda vssa comparator
-
-* decode: selp = pa.h, seln = pa.!l, sel0 = pa.l.!h
-* each line has its own gate on both latch outputs, so the decision passes one stage
-* the decision takes the input nearest the output node
-* _2 for the reference-switch gates, 0.26 ns ahead of _1 at ss_cold
-xdecp pa_b h_b vssd vssd vddd vddd selp sky130_fd_sc_hd__nor2_2
-xdecpb h pa vssd vssd vddd vddd selp_b sky130_fd_sc_hd__nand2_2
-xdecn pa_b l vssd vssd vddd vddd seln sky130_fd_sc_hd__nor2_2
-xdecnb l_b pa vssd vssd vddd vddd seln_b sky130_fd_sc_hd__nand2_2
-xdec0 pa_b h l_b vssd vssd vddd vddd sel0 sky130_fd_sc_hd__nor3_2
-xdec0b l h_b pa vssd vssd vddd vddd sel0_b sky130_fd_sc_hd__nand3_2
-
-* reference switches of both sides load the decode
-xrpp bcsp vrefp selp selp_b vdda vssa sw_ref
-xrp0 bcsp vcm sel0 sel0_b vdda vssa sw_ref
-xrpn bcsp vrefn seln seln_b vdda vssa sw_ref
-xrnp bcsn vrefn selp selp_b vdda vssa sw_ref
-xrn0 bcsn vcm sel0 sel0_b vdda vssa sw_ref
-xrnn bcsn vrefp seln seln_b vdda vssa sw_ref
-cbcsp bcsp vssa 400f
-cbcsn bcsn vssa 400f
-
-* wiring of the drawn stage_full, each net's whole extracted capacitance taken to ground
-* (signoff run signoff/stage_full.toml, commit 83f0550); the comparators' inner nodes are not here
-cwh h vssa 26.6f
-cwhb h_b vssa 27.0f
-cwl l vssa 25.6f
-cwlb l_b vssa 24.6f
-cwsp selp vssa 46.4f
-cwspb selp_b vssa 57.8f
-cwsn seln vssa 42.1f
-cwsnb seln_b vssa 54.1f
-cws0 sel0 vssa 50.4f
-cws0b sel0_b vssa 57.6f
+* stage one as drawn, with its OTA off and the preset held, so that the top plates,
+* outputs and CMFB nodes sit at vcm; the auto-zero switches follow ps
+xstage vinp vinn voutp voutn vrefp vrefn vcm ps ps_b ps ps_b pa pa_b vddd vssd
++ vssa vssa vdda vdda vcm h l vdda vssa vddd vssd stage_full
 
 .control
-save ps_b h l selp selp_b seln seln_b sel0 sel0_b vddd_src
+save ps_b pa h l xstage.h_b xstage.l_b xstage.selp xstage.selp_b xstage.seln xstage.seln_b
++ xstage.sel0 xstage.sel0_b vddd_src
 let strobe_first = 51.5n
 let period = 100n
 let lead = 10
@@ -142,13 +118,14 @@ let threshold_low = -0.125
 let threshold_high = 0.125
 let valid = 1
 
-* coarse ramps of 2 mV over 80 mV, then fine ramps of 0.1 mV over 4 mV
+* coarse ramps of 5 mV over 200 mV, then fine ramps of 0.25 mV over 10 mV
+* the coarse span covers the drawn high comparator, whose threshold sits some 40 mV low
 * a threshold is the midpoint of the inputs at the strobe that flips the decision and at the one before
 foreach pass 1 2
   if $pass = 1
-    let step = 2m
+    let step = 5m
   else
-    let step = 0.1m
+    let step = 0.25m
   end
   let count = 40
   let second = lead + count + 1
@@ -185,28 +162,75 @@ tran 0.5n 1400n 0 0.1n
 let mid = 0.5 * v(vddd_src)[0]
 
 * strobe to the last reference-switch gate that moves, for each flip
+* a line that moves at the pa edge moves again when the latch flips, so its last crossing is read
+* A decision that does not flip leaves its overdrive's figure out. The drawn comparators
+* remember earlier decisions by a millivolt or more, and at 1 mV they do not always flip.
 let decide_big = 0
 let decide_small = 0
+let latch_big = 0
+let flips_big = 1
+let flips_small = 1
 foreach strobe 2 3 5 6 9 10 12 13
   let strobe_time = strobe_first + $strobe * period
   let strobe_from = strobe_time - 5n
   let window_end = strobe_time + 45n
+  let big = 0
+  if $strobe = 2 | $strobe = 3 | $strobe = 9 | $strobe = 10
+    let big = 1
+  end
   if $strobe < 7
+    set latch = h
+    set outputs = ( h xstage.h_b )
     set nets = ( selp selp_b sel0 sel0_b )
   else
+    set latch = l
+    set outputs = ( l xstage.l_b )
     set nets = ( seln seln_b sel0 sel0_b )
   end
   meas tran strobe_at when v(ps_b)=$&mid rise=1 from=$&strobe_from
-  foreach net $nets
-    meas tran out_at when v($net)=$&mid cross=1 from=$&strobe_at to=$&window_end
-    let delay = out_at - strobe_at
-    if $strobe = 2 | $strobe = 3 | $strobe = 9 | $strobe = 10
-      if delay > decide_big
-        let decide_big = delay
-      end
+  let before = strobe_at - 2n
+  let after = strobe_at + 20n
+  meas tran state_before find v($latch) at=$&before
+  meas tran state_after find v($latch) at=$&after
+  if (state_before - mid) * (state_after - mid) > 0
+    echo "error: the decision at strobe $strobe did not flip"
+    if big = 1
+      let flips_big = 0
     else
-      if delay > decide_small
-        let decide_small = delay
+      let flips_small = 0
+    end
+  else
+    let flip_first = window_end
+    let flip_last = strobe_at
+    foreach output $outputs
+      meas tran flip_at when v($output)=$&mid cross=1 from=$&strobe_at to=$&window_end
+      if flip_at < flip_first
+        let flip_first = flip_at
+      end
+      if flip_at > flip_last
+        let flip_last = flip_at
+      end
+    end
+    if big = 1
+      if flip_last - strobe_at > latch_big
+        let latch_big = flip_last - strobe_at
+      end
+    end
+    foreach net $nets
+      meas tran out_at when v(xstage.$net)=$&mid cross=last from=$&strobe_at to=$&window_end
+      if out_at < flip_first
+        echo "error: $net did not move with the decision at strobe $strobe"
+        let valid = 0
+      end
+      let delay = out_at - strobe_at
+      if big = 1
+        if delay > decide_big
+          let decide_big = delay
+        end
+      else
+        if delay > decide_small
+          let decide_small = delay
+        end
       end
     end
   end
@@ -220,13 +244,20 @@ if abs(offset_low_mv) > threshold_mv
 end
 let t_decide10_ns = decide_big * 1e9
 let t_decide1_ns = decide_small * 1e9
-* the overdrive steps rest on the thresholds, so nothing is printed when one was not found
+let t_latch10_ns = latch_big * 1e9
+* the overdrive steps rest on the thresholds and the decode, so nothing is printed when a
+* threshold was not found or a select line did not follow the decision
 if valid = 1
   echo "threshold_mv = $&threshold_mv"
   echo "offset_high_mv = $&offset_high_mv"
   echo "offset_low_mv = $&offset_low_mv"
-  echo "t_decide10_ns = $&t_decide10_ns"
-  echo "t_decide1_ns = $&t_decide1_ns"
+  if flips_big = 1
+    echo "t_decide10_ns = $&t_decide10_ns"
+    echo "t_latch10_ns = $&t_latch10_ns"
+  end
+  if flips_small = 1
+    echo "t_decide1_ns = $&t_decide1_ns"
+  end
 end
 .endc
 .end
