@@ -193,7 +193,7 @@ foreach strobe 2 3 5 6 9 10 12 13
   meas tran state_before find v($latch) at=$&before
   meas tran state_after find v($latch) at=$&after
   if (state_before - mid) * (state_after - mid) > 0
-    echo "error: the decision at strobe $strobe did not flip"
+    echo "strobe $strobe: no flip, and the figure of its overdrive is left out"
     if big = 1
       let flips_big = 0
     else
