@@ -507,16 +507,19 @@ foreach {instance refp out out_b} {xcmph vrefp h h_b xcmpl vrefn l l_b} {
 stdcell tap_left sky130_fd_sc_hd__tapvpwrvgnd_1 {VPWR vddd up VGND vssd down}
 stdcell xdecp  sky130_fd_sc_hd__nor2_2  {A pa_b up B h_b down Y selp up}
 stdcell xdecpb sky130_fd_sc_hd__nand2_2 {A h down B pa up Y selp_b up}
-stdcell xdecn  sky130_fd_sc_hd__nor2_2  {A pa_b down B l up Y seln up}
+stdcell xdecn  sky130_fd_sc_hd__nor2_2  {A pa_b up B l down Y seln up}
 stdcell xdecnb sky130_fd_sc_hd__nand2_2 {A l_b down B pa up Y seln_b up}
-stdcell xdec0  sky130_fd_sc_hd__nor3_2  {A pa_b up B h down C l_b up Y sel0 down}
-stdcell xdec0b sky130_fd_sc_hd__nand3_2 {A l up B h_b down C pa up Y sel0_b down}
+stdcell xdec0  sky130_fd_sc_hd__nor3_2  {A pa_b up B h down C l_b down Y sel0 up}
+stdcell xdec0b sky130_fd_sc_hd__nand3_2 {A l down B h_b down C pa up Y sel0_b up}
 stdcell tap_right sky130_fd_sc_hd__tapvpwrvgnd_1 {VPWR vddd up VGND vssd down}
 set row_decode {tap_left xdecp xdecpb xdecn xdecnb xdec0 xdec0b tap_right}
 
 # rows from top to bottom; a channel of metal3 tracks runs under each row
-set rows [list caps $row_input $row_switch_p $row_switch_n $row_ota_n $row_ota_p \
-    $row_cmfb_p $row_cmfb_n $row_cmp_n $row_cmp_p $row_decode]
+# The decode row lies between the reference switches and the comparators, its
+# outputs wired up and its latch inputs down, because the select lines crossed
+# the whole cell when it sat at the foot.
+set rows [list caps $row_input $row_switch_p $row_switch_n $row_decode $row_cmp_n $row_cmp_p \
+    $row_ota_n $row_ota_p $row_cmfb_p $row_cmfb_n]
 set device_gap 1.4
 set margin 1.0
 
@@ -835,7 +838,6 @@ foreach column [list 0 [expr {$cap_columns - 1}]] {
 }
 
 # the decode row sits on its own substrate, tied to vssd by the tap cells
-set decode_row [expr {$row_count - 1}]
 lassign [dict get $placed tap_left] dx1 dy1
 lassign [dict get $placed tap_right] dx2
 set dx2 [expr {$dx2 + [dict get $items tap_right width]}]
