@@ -37,9 +37,12 @@ Each entry is a design failure met while building odile-stage, with its cause an
 8. inv_16 alone gave 1.4 ns rising edges and 0.42 ns true-to-complement skew at ss_cold. clkinv_16 in parallel gives 0.6 ns edges and skew under 0.13 ns.
 9. The faster drivers cut the non-overlap to 1.77 ns at ff_hot. A fourth dlygate4sd3 in each wait chain gave 1.8 to 2.4 ns over the corners. That cell has since been removed (note 10 and whole-converter note 3).
 10. dlygate4sd3 had to go, and the cells that pass the parameter check spread more over the corners. Chains of four cells into 3 fF gave 0.29 to 0.54 ns per clkdlybuf4s50_1 (a ratio of 1.82), while dlygate4sd1, dlygate4sd2 and clkdlybuf4s15 to s25 gave ratios of 1.8 to 2.0 at a third to half the delay. Each lead chain is now two clkdlybuf4s50_1 and each wait chain four clkdlybuf4s50_1 and one clkdlybuf4s15_1, and the first stage of each complement driver grew (inv_2, nand2_2) to cut the complement's lag. The clkgen bench gives a non-overlap of 1.63 to 4.66 ns and an early-to-late gap of at least 0.73 ns at the three corners, and 1.555 ns and 0.698 ns at ff, 1.89 V and -40 C, the thinnest crossing.
-11. The comparator decision at 10 mV overdrive, strobe to the reference-switch gates through the decode, took 1.557 ns at ss_cold against the 1.5 ns floor of the non-overlap window. The latch outputs switched 0.72 to 0.90 ns after the strobe, and each select line then passed two gates (a NAND or NOR, then inv_2), which added up to 0.7 ns. Standard-Vt output buffers in the comparator gave 1.505 ns and were not kept, because they raise the power-down current (whole-converter note 4). The decode now gives each select line and each complement a gate of its own on both latch outputs, for example selp = NOR(pa_b, h_b) and selp_b = NAND(pa, h), so the decision passes one gate and pa low still opens every reference switch. With _1 cells the slowest line was sel0 from nor3_1, and the row read 1.436 ns at ss_cold (the bench's ss_cold deck with _1 cells, run in plain ngspice), which left 0.06 ns of margin. With _2 cells the row reads 1.177, 0.977 and 0.833 ns at ss_cold, tt and ff_hot, against 1.557, 1.228 and 1.066 ns with the old decode, and the decision at 1 mV takes 1.323, 1.046 and 0.882 ns (`signoff sim signoff/adc.toml comparator --corner ss_cold,tt,ff_hot --samples 0`). The thresholds did not move. The wider decode row adds 218 um2 (0.5 %) to stage_full. Its load on pa and pa_b moves the clkgen figures by at most 0.03 ns, to a non-overlap of 1.648 to 4.690 ns and a gap of at least 0.749 ns (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`). The offset sigma over ten samples at tt stays at 7.52 and 6.92 mV (`--corner tt --samples 10`), and the power-down current at ff_hot at 1.712 uA (`signoff sim signoff/adc.toml powerdown --corner ff_hot --samples 0`). The residue of the extracted stage_full reads 1.926 mV at ff_hot and 1.360 mV at tt, against 1.931 and 1.331 mV with the old decode (`signoff sim signoff/adc.toml residue --corner ff_hot --samples 0`, and the same at tt). The rise at tt is on the input at -490 mV alone and is already 0.025 mV at 40 ns into the amplification. In that run the reference switches close 0.26 to 0.73 ns after ph2 instead of 1.29 to 1.76 ns. The cause of the rise is not isolated yet.
+11. The comparator decision at 10 mV overdrive, strobe to the reference-switch gates through the decode, took 1.557 ns at ss_cold against the 1.5 ns floor of the non-overlap window. The latch outputs switched 0.72 to 0.90 ns after the strobe, and each select line then passed two gates (a NAND or NOR, then inv_2), which added up to 0.7 ns. Standard-Vt output buffers in the comparator gave 1.505 ns and were not kept, because they raise the power-down current (whole-converter note 4). The decode now gives each select line and each complement a gate of its own on both latch outputs, for example selp = NOR(pa_b, h_b) and selp_b = NAND(pa, h), so the decision passes one gate and pa low still opens every reference switch. With _1 cells the slowest line was sel0 from nor3_1, and the row read 1.436 ns at ss_cold (the bench's ss_cold deck with _1 cells, run in plain ngspice), which left 0.06 ns of margin. With _2 cells the row reads 1.177, 0.977 and 0.833 ns at ss_cold, tt and ff_hot, against 1.557, 1.228 and 1.066 ns with the old decode, and the decision at 1 mV takes 1.323, 1.046 and 0.882 ns (`signoff sim signoff/adc.toml comparator --corner ss_cold,tt,ff_hot --samples 0`). The thresholds did not move. The wider decode row adds 218 um2 (0.5 %) to stage_full. Its load on pa and pa_b moves the clkgen figures by at most 0.03 ns, to a non-overlap of 1.648 to 4.690 ns and a gap of at least 0.749 ns (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`). The offset sigma over ten samples at tt stays at 7.52 and 6.92 mV (`--corner tt --samples 10`), and the power-down current at ff_hot at 1.712 uA (`signoff sim signoff/adc.toml powerdown --corner ff_hot --samples 0`). The residue of the extracted stage_full reads 1.926 mV at ff_hot and 1.360 mV at tt, against 1.931 and 1.331 mV with the old decode (`signoff sim signoff/adc.toml residue --corner ff_hot --samples 0`, and the same at tt). The rise at tt is on the input at -490 mV alone and is already 0.025 mV at 40 ns into the amplification. In that run the reference switches close 0.26 to 0.73 ns after ph2 instead of 1.29 to 1.76 ns. The cause of the rise is not isolated yet. The third attempt moved the decode row from the foot of stage_full to the row under the reference switches, with the comparators directly below it (layout note 5). The select lines fell from 42 to 58 fF to 20 to 29 fF, and the latch outputs stayed at 22 to 30 fF (the extracted netlists of the comparator runs). On the drawn stage_full (note 14) the decision at 10 mV now takes 2.140, 2.740 and 1.829 ns at tt, ss_cold and ff_hot, against 2.490, 3.565 and 2.045 ns with the decode at the foot (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0`), and 2.740 ns at ss with low passives, as at ss_cold (`signoff sim signoff/crossings.toml comparator --corner ss_passives_low --samples 0`). The row stays open, because most of the time is spent in the comparators. At ss_cold and 10 mV the first latch output switches 1.56 to 1.78 ns after the strobe, its complement 0.40 to 0.47 ns later (up to 2.255 ns, against 2.555 ns before the move), and the last select line 0.36 to 0.51 ns after the complement (0.46 to 1.01 ns before the move). Even a decode of no delay would leave 0.75 ns too much. The latch outputs and the comparators' inner nodes carry 6 to 30 fF of wiring each, because both comparators are spread along two rows of the channel router. A compact drawing of the comparators, and perhaps a stronger latch, must come next. Neither was tried here.
 12. The comparator thresholds move 20 to 23 mV with the corner without mismatch (the low threshold sits at -105 mV at ss_cold and -148 mV at ff, 1.71 V, 85 C), inside the 125 mV of redundancy. After a 250 mV step the next decision at ff, 1.71 V, 85 C flipped 12 mV or more below the steady threshold, because the tail nodes float during reset and remember the step. The comparator bench leads each ramp with ten strobes 5 mV apart.
 13. The bias lines settle in 205 to 234 ns over the corners and crossings with the preset held from the start. A preset edge 100 to 200 ns after EN kicks them and stretches tt settling to 238 to 316 ns, which the wake row covers.
+14. The comparator bench copied stage one's comparators and decode and loaded the latch outputs and select lines with capacitors typed in from one extraction, which left out the comparators' inner wiring (4 to 26 fF) and would go stale with any layout change. It now instantiates stage_full, which signoff replaces with the extracted netlist, with the OTA bias lines off and the preset held, so that the top plates, outputs and CMFB nodes sit at vcm. Because ps_b strobes the comparators and also drives the PMOS of the sample switches, pa must stay low while ps_b is low. In the overdrive steps pa rises with the strobe, and the decision is read at the last crossing of each select line within the window. The latch outputs hold the last decision through reset, so the lines that follow it move once at the pa edge (0.35 to 0.8 ns after the strobe at tt) and again when the latch flips, while the others move only with the latch. At every measured strobe both lines of each pair crossed after the first latch output, and the deck reports an error otherwise. Through the bench's former 50 ohm the charge of the reference switches closing at the pa edge moved vcm by 6 mV and vrefp by 9 mV 0.6 to 0.8 ns after the strobe, inside the decision, so the references now come straight from their sources and the threshold ramps keep pa low, as in operation. With the decode at the foot (layout of commit 336d1d3) the decision at 10 mV took 2.490, 3.565 and 2.045 ns at tt, ss_cold and ff_hot, and the later latch output alone 1.922, 2.555 and 1.652 ns (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0`), against 1.545, 2.163 and 1.263 ns for the whole decision with the typed capacitors. The clkgen bench likewise replaced its copies by two stage_full and four stage_scaled instances (the schematic that the whole-macro decks include), with inputs and outputs at vcm and the OTA bias lines off. Its rows stay met, with a non-overlap of 2.115 to 3.523, 3.019 to 4.795 and 1.659 to 2.871 ns and a gap of 0.933, 1.193 and 0.760 ns at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`), against 2.132 to 3.555, 3.013 to 4.829 and 1.694 to 2.928 ns and 0.925, 1.193 and 0.764 ns before. Each comparator run now takes about 10 CPU minutes instead of 2.
+15. On the drawn stage_full the high comparator's threshold sits 42 to 45 mV below +125 mV at the three corners (-44.6 mV at tt), where the schematic comparators gave a few millivolts. The extraction couples ps_b 2.13 fF to that comparator's integration node pn and 0.90 fF to pp. The same deck at tt with the pn coupling set to 0.90 fF in the extracted netlist moved the threshold from between 80 and 84 mV to between 120 and 124 mV (plain ngspice, 4 mV steps), so the ps_b edge on unequal wiring is the cause. After the move of the decode (note 11) the couplings are 2.58 and 0.68 fF, and the offsets of the high and low comparators are -35.6 and +24.9 mV at tt, -37.4 and +31.4 mV at ss_cold and -31.1 and +24.1 mV at ff_hot. The move thus took the largest offset from 44.6 to 37.4 mV but the low comparator's from -8.6, +5.1 and -16.9 mV to the values above, whose cause in the wiring is not isolated. Both stay inside the 125 mV of redundancy but take up to 30 % of it. The offset rows take the sigma over mismatch samples and do not see a systematic offset. The fix is the compact, symmetric comparator drawing of note 11, which is not done yet.
+16. The drawn comparators also remember earlier decisions. With the thresholds from the ramps, the low comparator at tt read an input 1 mV above its threshold as low right after a high decision, and the decision 1 mV below it then did not flip. Sequences with two strobes at each 1 mV level failed in the same way on both comparators (plain ngspice of the tt deck). The deck leaves t_decide1 out when a measured decision does not flip, so the 1 mV row reads no value at tt, ss_cold and ff_hot (the runs of note 11) until the comparators are redrawn. Its cause is not isolated yet.
 
 ## Layout of stage_full
 
@@ -47,6 +50,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 2. The auto-zero switch joins a top plate to an output, and the coupling of its two diffusion strips lies in parallel with Cf. 2.9 fF cost about 0.67 % of the stage gain. The strips stay on local interconnect and contact 40 % of each finger, which leaves 0.40 fF. The diffusion resistance that this adds is not in a capacitance-only extraction, and signoff's resistance extraction of stage_full stops because it joins vssa to vssd through the substrate. At the kit's 120 ohm per square of n+ diffusion, the uncontacted part of a 6 um finger adds well under 500 ohm at either end. A residue run at ff_hot with 500 ohm in series with both ends of every auto-zero finger, added to the extracted netlist of commit 7466291, read 1.906 mV against 1.931 mV without them (offset 0.373 against 0.377 mV, gain error -0.331 against -0.332 %), so the strips cost no residue.
 3. Moving the CMFB capacitors next to the CMFB switches cut the output wiring from 200 to 100 fF (4.67 to 3.76 mV), and 1.5 um of spacing around the stage inputs and outputs brought ff_hot from 2.06 to 1.98 mV.
 4. The comparator bench loads each latch output and select line with 3 fF, while the extraction of stage_full gives 22 to 27 fF on h, h_b, l and l_b, 42 to 62 fF on the select lines and 4 to 26 fF on the inner nodes of each comparator. The comparator deck with every extracted net capacitance added to ground (plain ngspice of the signoff deck, schematic comparators) reads 3.19 ns at 10 mV and 3.61 ns at 1 mV at ss_cold, and 2.06 ns at 10 mV at ff_hot. The old decode with the old extraction read 4.31, 4.68 and 2.71 ns. The same runs put the thresholds up to 17 mV away from the schematic ones, with the old layout and the new alike. The comparator bench now loads the latch outputs and the select lines, and the clkgen bench stage_full's clock nets, with each net's whole extracted capacitance taken to ground (extraction of commit 83f0550). The decision at 10 mV then takes 1.545, 2.163 and 1.263 ns at tt, ss_cold and ff_hot, and at 1 mV 1.613, 2.309 and 1.312 ns, while the clock rows stay met with a non-overlap of 1.694 to 4.829 ns and a gap of at least 0.764 ns (`signoff sim signoff/adc.toml comparator clkgen --corner tt,ss_cold,ff_hot --samples 0`, commit 18cfe09). The comparators' inner nodes are still unloaded in the bench. The decode row lies at the foot of the cell and the reference switches near its head, so each select line crosses the whole cell, and the metal3 tracks of the latch outputs run out to spines far from their pins. The 10 mV row stays open until the decode sits beside the reference switches and the comparators, and the comparator bench runs on the drawn stage_full.
+5. The decode row sits under the lower switch row, and the two comparator rows under it, above the OTA and CMFB rows, so that the select lines reach the reference switches across one row and the latch outputs reach the decode from the row below. The cell is 136 by 296 um (40,311 um2, against 40,733 um2 with the decode at the foot), and DRC and LVS stay clean (`signoff run signoff/stage_full.toml --only drc,lvs`). The drains and tail of ota_full's input pair now cross the decode and comparator rows, which adds 14 to 19 fF to xota_dp, xota_dn and xota_tail and 5 fF to each output. The residue at ff_hot reads 1.757 mV against 1.762 mV (`signoff sim signoff/adc.toml residue --corner ff_hot --samples 0`). The clkgen rows stay met, with a non-overlap of 2.103 to 3.538, 3.019 to 4.801 and 1.681 to 2.907 ns and a gap of 0.935, 1.197 and 0.761 ns at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`).
 
 ## Whole converter
 
