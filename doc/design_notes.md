@@ -41,7 +41,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 12. The comparator thresholds move 20 to 23 mV with the corner without mismatch (the low threshold sits at -105 mV at ss_cold and -148 mV at ff, 1.71 V, 85 C), inside the 125 mV of redundancy. After a 250 mV step the next decision at ff, 1.71 V, 85 C flipped 12 mV or more below the steady threshold, because the tail nodes float during reset and remember the step. The comparator bench leads each ramp with ten strobes 5 mV apart.
 13. The bias lines settle in 205 to 234 ns over the corners and crossings with the preset held from the start. A preset edge 100 to 200 ns after EN kicks them and stretches tt settling to 238 to 316 ns, which the wake row covers.
 14. The comparator bench copied stage one's comparators and decode and loaded the latch outputs and select lines with capacitors typed in from one extraction, which left out the comparators' inner wiring (4 to 26 fF) and would go stale with any layout change. It now instantiates stage_full, which signoff replaces with the extracted netlist, with the OTA bias lines off and the preset held, so that the top plates, outputs and CMFB nodes sit at vcm. Because ps_b strobes the comparators and also drives the PMOS of the sample switches, pa must stay low while ps_b is low. In the overdrive steps pa rises with the strobe, and the decision is read at the last crossing of each select line within the window. The latch outputs hold the last decision through reset, so the lines that follow it move once at the pa edge (0.35 to 0.8 ns after the strobe at tt) and again when the latch flips, while the others move only with the latch. At every measured strobe both lines of each pair crossed after the first latch output, and the deck reports an error otherwise. Through the bench's former 50 ohm the charge of the reference switches closing at the pa edge moved vcm by 6 mV and vrefp by 9 mV 0.6 to 0.8 ns after the strobe, inside the decision, so the references now come straight from their sources and the threshold ramps keep pa low, as in operation. With the decode at the foot (layout of commit 336d1d3) the decision at 10 mV took 2.490, 3.565 and 2.045 ns at tt, ss_cold and ff_hot, and the later latch output alone 1.922, 2.555 and 1.652 ns (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0`), against 1.545, 2.163 and 1.263 ns for the whole decision with the typed capacitors. The clkgen bench likewise replaced its copies by two stage_full and four stage_scaled instances (the schematic that the whole-macro decks include), with inputs and outputs at vcm and the OTA bias lines off. Its rows stay met, with a non-overlap of 2.115 to 3.523, 3.019 to 4.795 and 1.659 to 2.871 ns and a gap of 0.933, 1.193 and 0.760 ns at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`), against 2.132 to 3.555, 3.013 to 4.829 and 1.694 to 2.928 ns and 0.925, 1.193 and 0.764 ns before. Each comparator run now takes about 10 CPU minutes instead of 2.
-15. On the drawn stage_full the high comparator's threshold sits 42 to 45 mV below +125 mV at the three corners (-44.6 mV at tt), where the schematic comparators gave a few millivolts. The extraction couples ps_b 2.13 fF to that comparator's integration node pn and 0.90 fF to pp. The same deck at tt with the pn coupling set to 0.90 fF in the extracted netlist moved the threshold from between 80 and 84 mV to between 120 and 124 mV (plain ngspice, 4 mV steps), so the ps_b edge on unequal wiring is the cause. After the move of the decode (note 11) the couplings are 2.58 and 0.68 fF, and the offsets of the high and low comparators are -35.6 and +24.9 mV at tt, -37.4 and +31.4 mV at ss_cold and -31.1 and +24.1 mV at ff_hot. The move thus took the largest offset from 44.6 to 37.4 mV but the low comparator's from -8.6, +5.1 and -16.9 mV to the values above, whose cause in the wiring is not isolated. Both stay inside the 125 mV of redundancy but take up to 30 % of it. The offset rows take the sigma over mismatch samples and do not see a systematic offset. The fix is the compact, symmetric comparator drawing of note 11, which is not done yet.
+15. On the drawn stage_full the high comparator's threshold sits 42 to 45 mV below +125 mV at the three corners (-44.6 mV at tt), where the schematic comparators gave a few millivolts. The extraction couples ps_b 2.13 fF to that comparator's integration node pn and 0.90 fF to pp. The same deck at tt with the pn coupling set to 0.90 fF in the extracted netlist moved the threshold from between 80 and 84 mV to between 120 and 124 mV (plain ngspice, 4 mV steps), so the ps_b edge on unequal wiring is the cause. After the move of the decode (note 11) the couplings are 2.58 and 0.68 fF, and the offsets of the high and low comparators are -35.6 and +24.9 mV at tt, -37.4 and +31.4 mV at ss_cold and -31.1 and +24.1 mV at ff_hot. The move thus took the largest offset from 44.6 to 37.4 mV but the low comparator's from -8.6, +5.1 and -16.9 mV to the values above, whose cause in the wiring is not isolated. Both stay inside the 125 mV of redundancy but take up to 30 % of it. The offset rows take the sigma over mismatch samples and do not see a systematic offset. The fix is the compact, symmetric comparator drawing of note 11, which is not done yet. Over the ten mismatch samples at tt the offsets of the moved layout spread with a standard deviation of 8.65 mV (high) and 10.01 mV (low) about means of -36.6 and +23.7 mV, against sigmas of 7.53 and 6.93 mV with the schematic comparators (`signoff sim signoff/adc.toml comparator --corner tt --samples 10`).
 16. The drawn comparators also remember earlier decisions. With the thresholds from the ramps, the low comparator at tt read an input 1 mV above its threshold as low right after a high decision, and the decision 1 mV below it then did not flip. Sequences with two strobes at each 1 mV level failed in the same way on both comparators (plain ngspice of the tt deck). The deck leaves t_decide1 out when a measured decision does not flip, so the 1 mV row reads no value at tt, ss_cold and ff_hot (the runs of note 11) until the comparators are redrawn. Its cause is not isolated yet.
 
 ## Layout of stage_full
