@@ -37,6 +37,30 @@ def read_values(path):
     return figures, netlists
 
 
+def run_figures(out, rows, codes):
+    """Each run's own printed figures, from the post log in its folder, and the reason of a run without one.
+
+    signoff leaves a row out of values.csv when any of its runs gives no figure, so the runs that did
+    are read here."""
+    figures, reasons = {}, {}
+    for name in (name for name, _, _ in ROWS):
+        bench, figure = rows[name]["figure"].split(".")
+        for corner in CORNERS:
+            for code in codes:
+                found = list((out / "spec" / bench).glob(f"{corner}_trim_override_{code}*/post.log"))
+                if not found:
+                    continue
+                lines = found[0].read_text().splitlines()
+                for line in lines:
+                    parts = line.split("=")
+                    if len(parts) == 2 and parts[0].strip() == figure:
+                        figures[name, corner, code] = float(parts[1])
+                if (name, corner, code) not in figures:
+                    messages = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench}:")]
+                    reasons[name, corner, code] = messages[0] if messages else "no figure in the post log"
+    return figures, reasons
+
+
 def tail_vdsat(out, codes):
     """Tail-device vdsat of ota_full in the amplifying phase at tt, which shows the code took effect."""
     result = {}
@@ -49,27 +73,31 @@ def tail_vdsat(out, codes):
     return result
 
 
-def cell(value, row):
+def cell(value, row, reason=None):
     if value is None:
-        return "no figure"
+        return f"no figure ({reason})" if reason else "no figure"
     text = f"{value:.3f}" if row["unit"] == "mV" else f"{value:.2f}"
     missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
     return f"**{text} missed**" if missed else text
 
 
-def write_report(path, codes, figures, netlists, vdsat, command, invocation):
+def write_report(path, codes, figures, netlists, vdsat, command, invocation, reasons=None, commit=None):
     rows = limits()
     lines = ["# Trim-code sweep", "",
              "Stage-one residue and the loop margins of both OTAs at every trim code that the trim "
-             f"procedure can write, at each corner, on the {' and '.join(sorted(netlists))} netlists. "
+             "procedure can write, at each corner, on transistors, with stage_full extracted from its layout "
+             "as in signoff/adc.toml and every other block from its schematic "
+             f"(signoff's netlist column reads {' and '.join(sorted(netlists))}). "
              "The tail currents scale "
              "as (8 + c)/12 with the code c, and every OTA budget must hold at code 1. "
              "A figure outside its row's limit is marked missed, and a run that gave no figure says so.", "",
              *([] if codes == ALL_CODES else
                [f"This record holds codes {', '.join(map(str, codes))} only. The other codes were not run.", ""]),
-             f"The table was made by `{invocation}` (`make trim-sweep` runs every code), which runs "
+             f"The table was made by `{invocation}` (`make trim-sweep` runs every code)"
+             f"{f' on commit {commit}' if commit else ''}, which runs "
              f"`{command}`. The trim_override given with --at takes the place of the code that "
-             "trim/codes.spice gives the process.", ""]
+             "trim/codes.spice gives the process. Where a run gives no figure, signoff leaves its row out of "
+             "its table, so the figures of that row's other runs are read from their own post logs.", ""]
     for name, title, unit in ROWS:
         row = rows[name]
         bound = f"at most {row['max']}" if "max" in row else f"at least {row['min']}"
@@ -77,7 +105,8 @@ def write_report(path, codes, figures, netlists, vdsat, command, invocation):
                   "| Code | " + " | ".join(CORNERS) + " |",
                   "|---|" + "---|" * len(CORNERS)]
         for code in codes:
-            values = [cell(figures.get((name, corner, code)), row) for corner in CORNERS]
+            values = [cell(figures.get((name, corner, code)), row, (reasons or {}).get((name, corner, code)))
+                      for corner in CORNERS]
             lines.append(f"| {code} | " + " | ".join(values) + " |")
         lines.append("")
     lines += ["## Tail current check", "",
@@ -104,6 +133,8 @@ def main(argv=None):
 
     command = ["signoff", "sim", "signoff/adc.toml", "residue", "loop", "--corner", ",".join(CORNERS),
                "--samples", "0", "--at", f"trim_override={','.join(map(str, codes))}", "-j", str(args.jobs), "--out", str(out)]
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    commit = head.stdout.strip() if head.returncode == 0 else None
     status = subprocess.run(command, cwd=ROOT).returncode
 
     values = out / "spec" / "values.csv"
@@ -112,7 +143,10 @@ def main(argv=None):
         return 1
     shown = " ".join(command[:-2] + ["--out", "build/trim_sweep/run"])
     invocation = " ".join(["python3 trim/sweep.py"] + list(sys.argv[1:] if argv is None else argv))
-    write_report(ROOT / args.report, codes, *read_values(values), tail_vdsat(out, codes), shown, invocation)
+    figures, netlists = read_values(values)
+    posted, reasons = run_figures(out, limits(), codes)
+    figures = {**posted, **figures}
+    write_report(ROOT / args.report, codes, figures, netlists, tail_vdsat(out, codes), shown, invocation, reasons, commit)
     print(f"trim sweep: {args.report} written, signoff exit {status}")
     return 0
 
