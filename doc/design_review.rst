@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - Decision and decode within the shortest non-overlap at 10 mV overdrive at ss_cold, and within 3 ns at 1 mV.
      - ``comparator`` bench and its rows at every corner.
-     - open: the one-gate decode reads 1.177 ns at ss_cold with the bench's former 3 fF loads, and 2.163 ns (1.545 ns at tt) with the extracted wiring of the latch outputs and select lines, listed in ``signoff/pending``; 2.309 ns at 1 mV is met
+     - open: the bench now runs on the drawn stage_full, and after three recorded attempts (standard-Vt buffers, a one-gate decode, the decode row moved beside the switches and comparators) the 10 mV decision reads 2.740 ns at ss_cold and 2.140 ns at tt, most of it in the latch; at 1 mV the drawn comparators remember earlier decisions by more than 1 mV, so that row has no figure; both are listed in ``signoff/pending``
    * - 20
      - Block runs with wake and eight inputs would take 25 to 30 CPU minutes per corner, too long for the model bench.
      - minor
