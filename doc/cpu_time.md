@@ -19,6 +19,8 @@ Every ngspice run is single-threaded, and `signoff run` starts as many runs at o
 
 The whole macro runs at about 11 CPU minutes per simulated microsecond (convert 10.6, ramp 10.7 to 12.3, wake 9.2 to 10.6), against 6.7 to 7.1 in the first cut. Gear integration, which the fixture sets because trapezoidal steps of 0.5 ns let a wake flop flip at a clock edge (design notes, whole converter, note 7), costs about 25 %, measured on a 750 ns residue run of one mismatch sample (1.45 against 1.93 CPU minutes). The extracted stage_full brings its coupling capacitors and one device instance for each finger into each of its two instances, and costs the rest. The models configuration adds up to about 505 CPU minutes, ramp 172, wake 142, residue and its mismatch run 110, convert 29 and the block benches 48. On 8 cores the longest single run, a ramp of 62 minutes, sets the wall time. On 2 cores the same work would take about 265 minutes, well over the 120 minutes that CI allows, so the rate must come down before the model bench and the logic as gates are added.
 
+The CI run of commit f248e5a, in a fresh clone on 2026-12-21, did not finish its rows: signoff stopped the tt and ss_cold ramps at their 90-minute time-out, after 65 to 66 CPU minutes each, while the ff_hot ramp ended after more than 66 CPU minutes against 53.3 before. Its runs took 25 to 30 % more CPU time than those of the CI run of 6e85780 (wake at ff_hot 28.7 and 29.0 against 22.1 and 22.6 minutes, each residue mismatch sample 10.4 to 11.1 against 8.1 to 9.3 minutes, the latter with the machine to CI alone). For its first 51 minutes it shared the machine with a crossings run of six simulations. The cause of the higher CPU time is not measured. The comparator bench, now on the drawn stage_full, takes about 10 CPU minutes per run and per mismatch sample against about 2, and clkgen 7 to 8 minutes against about 4.6 (runs of the cmpbench branch with `signoff sim`). The time-outs of ramp, convert, wake and residue were raised to 150, 90, 90 and 45 minutes after that run.
+
 ## What would cut it
 
 Most of the whole-macro time goes into short steps around clock and comparator edges. In the CI run of commit cc24205, ngspice took 21,324 time points for the 2.7 us of the convert run at tt, and only 4,630 of them (22 %) ran at the 0.5 ns ceiling that the print step sets, although they covered 86 % of the simulated time. The ramp (18 to 21 %), wake (25 %) and residue runs (48 %) show the same split. A higher ceiling can therefore save at most about a tenth of the points in a whole-macro run. The same convert and wake decks with a 1 ns print step, run at tt on commit 1400617 (`signoff sim` of a copy of both decks), gave the same figures (0.649 LSB, 1.733 mW, wake 0.900 us) with 11 to 12 % fewer points (19,000 and 14,959 against 21,324 and 17,038). They ran beside six other simulations and took 42 and 33 minutes, so the saving in CPU time was not measured, and the step was left at 0.5 ns.
