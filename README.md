@@ -15,7 +15,7 @@ The instant-on wake sets the design apart. In power-down every bias line is clam
 
 ## Results
 
-Every figure below was made by the CI run of commit 6e85780 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 73.4 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row and in the residue rows. Every other block is simulated from its schematic, with estimated wire loads, and the comparator and clkgen benches load the nets they reach with stage_full's extracted wiring. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
+Every figure below was made by the CI run of commit 6e85780 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 73.4 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row and in the residue rows. Every other block is simulated from its schematic, with estimated wire loads, and in that run the comparator and clkgen benches loaded the nets they reach with stage_full's extracted wiring. Since then both benches instantiate the drawn stage_full, the decode row has moved and the vbcn leg sits on a high_po resistor; the CI run of commit f248e5a with these changes stopped at the ramp's time-out, so the table still holds the figures of 6e85780, and `signoff/pending` gives the newer ones. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below was made by the CI run of commit 6e85780 on 2026-12-21 (`bash
 | model_dnl, model_sndr, model_agreement | | | | | | model not built |
 | logic_bench, flow_violations, flow_setup, flow_hold | | | | | | bench and flow not built |
 
-The comparator rows take the latch outputs and select lines with the wiring that the extraction of stage_full gives them, but the comparators' inner nodes without theirs, so the decision rows are still short of the drawn stage. The ten mismatch samples of the residue spread from 1.055 to 1.315 mV (mean 1.188 mV, sigma 0.079 mV, mean plus three sigma 1.43 mV).
+In that run the comparator rows took the latch outputs and select lines with the wiring that the extraction of stage_full gives them, but the comparators' inner nodes without theirs. On the drawn stage_full the 10 mV decision reads 2.14, 2.74 and 1.83 ns at tt, ss_cold and ff_hot, and the 1 mV row has no figure (`signoff sim signoff/adc.toml comparator`, branch runs recorded in the design notes). The ten mismatch samples of the residue spread from 1.055 to 1.315 mV (mean 1.188 mV, sigma 0.079 mV, mean plus three sigma 1.43 mV).
 
 The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. The rows of stage_full's own configuration need the residue bench's neighbours (clkgen, bias, stage_scaled), which stay schematics, so signoff holds its residue row open although stage_full itself is extracted there too. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
 
