@@ -46,7 +46,7 @@ set size(cmp_sr_n)       {n 1 0.15 1}
 set input_units 4
 set cap_unit {10 10}
 set cap_cmfb {7 7}
-set cap_switch {5 5}
+set cap_refresh {7 7}
 
 set devtype(n)  sky130_fd_pr__nfet_01v8
 set devtype(nl) sky130_fd_pr__nfet_01v8_lvt
@@ -349,10 +349,10 @@ foreach name [array names capsite] {
 }
 
 # CMFB capacitors of the OTA, placed at the ends of the CMFB switch row
-mim xota_xc3 $cap_switch ota_bp ota_ap
+mim xota_xc3 $cap_refresh ota_bp ota_ap
 mim xota_xc1 $cap_cmfb cmfb voutp
 mim xota_xc2 $cap_cmfb cmfb voutn
-mim xota_xc4 $cap_switch ota_bn ota_an
+mim xota_xc4 $cap_refresh ota_bn ota_an
 lappend mirrored xota_xc2 xota_xc4
 
 proc transmission_gate {name size_n size_p a b on on_b} {

@@ -120,17 +120,17 @@ C {devices/lab_pin.sym} 1420 230 0 1 {name=l43 lab=up}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l44 lab=vdda}
 T {switched-capacitor cmfb} 0 300 0 0 0.3 0.3 {}
 T {main caps 100 fF} 0 340 0 0 0.2 0.2 {}
-T {refresh caps 50 fF, half of main so a wrong state falls by a third each cycle} 400 340 0 0 0.2 0.2 {}
+T {refresh caps 100 fF as the main caps, so the clock charge on their plates moves the output common mode half as much and a wrong state halves each cycle} 400 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=C1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 420 0 1 {name=l45 lab=cmfb}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l46 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 420 0 1 {name=l47 lab=cmfb}
 C {devices/lab_pin.sym} 200 480 0 1 {name=l48 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=C3 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=C3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 420 0 1 {name=l49 lab=bp}
 C {devices/lab_pin.sym} 400 480 0 1 {name=l50 lab=ap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C4 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 420 0 1 {name=l51 lab=bn}
 C {devices/lab_pin.sym} 600 480 0 1 {name=l52 lab=an}
 T {minimum low-Vt gates, their charge injection sets the output common-mode error} 0 540 0 0 0.2 0.2 {}
