@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Faults go on short rows. The wake run ends at 2.4 us. Each bench's CPU time is recorded.
      - CPU time table in ``doc/cpu_time.md``.
-     - open: the CI run takes 73 minutes on 8 cores and 528 CPU minutes, about 270 minutes on two cores; the whole macro runs at about 11 CPU minutes per microsecond with Gear integration and the extracted stage_full, and a larger step ceiling would save at most a tenth (``doc/cpu_time.md``)
+     - open: the CI run of 78fb801 takes 118 minutes on 8 cores, its runs about 815 minutes, so about 400 minutes on two cores; the comparator bench on the drawn stage_full takes 195 of them, the whole-macro runs 20 to 30 % more than before for a cause not measured, and a larger step ceiling would save at most a tenth (``doc/cpu_time.md``)
    * - 7
      - Cs to Cf mismatch was argued from the older MIM coefficient of 2.8 % over the root of the area.
      - rejected in part
@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - reviewed change
      - Each stage's comparators strobe on its late sampling phase, after the top plates opened on the early one. The residue counts 0.2 ns before the next stage's early phase falls.
      - ``residue`` and ``residue_mismatch`` rows.
-     - met: residue 1.21, 1.19 and 1.76 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.32 mV worst of ten mismatch samples
+     - met: residue 1.24, 1.14 and 1.83 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.58 mV worst of ten mismatch samples (CI run of 78fb801)
    * - B
      - Change of the first cut: the CM loop closed inside the OTA leaf, so no probe could break it. A stage netlist that fails to join the two new ports leaves the OTA's loads floating.
      - reviewed change

@@ -15,34 +15,34 @@ The instant-on wake sets the design apart. In power-down every bias line is clam
 
 ## Results
 
-Every figure below was made by the CI run of commit 6e85780 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 73.4 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row and in the residue rows. Every other block is simulated from its schematic, with estimated wire loads, and in that run the comparator and clkgen benches loaded the nets they reach with stage_full's extracted wiring. Since then both benches instantiate the drawn stage_full, the decode row has moved and the vbcn leg sits on a high_po resistor; the CI run of commit f248e5a with these changes stopped at the ramp's time-out, so the table still holds the figures of 6e85780, and `signoff/pending` gives the newer ones. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
+Every figure below was made by the CI run of commit 78fb801 on 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, 118 minutes, `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF OPEN). Both instances of stage_full (stages 1 and 2) run as the netlist extracted from its layout, capacitance only, in every whole-macro row, in the residue rows and in the comparator and clkgen benches, which instantiate the drawn cell. Every other block is simulated from its schematic, with estimated wire loads. The logic is co-simulated in Icarus through d_cosim, and the trim is at code 4, because the trim procedure is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), and the power-down row runs each corner at 85 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.649 LSB | | | extracted | met |
-| power while converting | 6 mW | 1.760 mW | | | extracted | met, logic not counted |
+| power while converting | 6 mW | 1.764 mW | | | extracted | met, logic not counted |
 | ramp, worst code error of 40 conversions | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | extracted | met |
 | wake, enable to first correct code, either CMFB start | 2 us | 0.900 us | 0.900 us | 0.900 us | extracted | met |
 | wake_stretch | 1 us | 0.900 us | 0.900 us | 0.900 us | extracted | met (stretch) |
-| residue, stage one at the end of amplification | 2 mV | 1.209 mV | 1.186 mV | 1.762 mV | extracted | met |
-| residue_mismatch, worst of ten samples | 2 mV | 1.315 mV | | | extracted | met |
-| powerdown, every pin, 85 C | 5 uA | 0.445 uA | 0.245 uA | 1.712 uA | extracted | met |
-| stability_dm, worst OTA and phase | 60 deg | 75.70 deg | 65.42 deg | 75.33 deg | schematic | met |
-| stability_cm, worst OTA and phase | 45 deg | 91.99 deg | 93.77 deg | 91.72 deg | schematic | met |
+| residue, stage one at the end of amplification | 2 mV | 1.238 mV | 1.142 mV | 1.830 mV | extracted | met |
+| residue_mismatch, worst of ten samples | 2 mV | 1.581 mV | | | extracted | met |
+| powerdown, every pin, 85 C | 5 uA | 0.446 uA | 0.245 uA | 1.712 uA | extracted | met |
+| stability_dm, worst OTA and phase | 60 deg | 76.69 deg | 65.35 deg | 77.01 deg | schematic | met |
+| stability_cm, worst OTA and phase | 45 deg | 91.99 deg | 93.76 deg | 91.68 deg | schematic | met |
 | modelcheck, sizes in a failing model bin, at -40, 27 and 85 C | 0 | 0 | 0 | 0 | schematic and extracted | met |
-| clkgen non-overlap, shortest and longest | 1.5 to 5 ns | 2.132 to 3.555 ns | 3.013 to 4.829 ns | 1.694 to 2.928 ns | schematic, extracted stage_full wiring | met |
-| clkgen early-to-late gap | 0.6 ns | 0.925 ns | 1.193 ns | 0.764 ns | schematic, extracted stage_full wiring | met |
-| comparator offset sigma, ten samples, +Vref/4 and -Vref/4 | 15 mV | 7.53 and 6.93 mV | | | schematic | met |
-| comparator decision at 10 mV overdrive, through the decode | 1.5 ns | 1.545 ns | 2.163 ns | 1.263 ns | schematic, extracted output wiring | not met at tt and ss_cold |
-| comparator decision at 1 mV overdrive | 3 ns | 1.613 ns | 2.309 ns | 1.312 ns | schematic, extracted output wiring | met |
-| bias lines within 1 % after EN | 250 ns | 187.1 ns | 207.8 ns | 182.5 ns | schematic | met |
+| clkgen non-overlap, shortest and longest | 1.5 to 5 ns | 2.103 to 3.538 ns | 3.019 to 4.801 ns | 1.682 to 2.906 ns | schematic, two extracted stage_full loads | met |
+| clkgen early-to-late gap | 0.6 ns | 0.935 ns | 1.197 ns | 0.761 ns | schematic, two extracted stage_full loads | met |
+| comparator offset sigma, ten samples, +Vref/4 and -Vref/4 | 15 mV | 8.35 and 7.60 mV | | | extracted | met |
+| comparator decision at 10 mV overdrive, through the decode | 1.5 ns | 2.140 ns | 2.740 ns | 1.828 ns | extracted | not met |
+| comparator decision at 1 mV overdrive | 3 ns | no figure | no figure | no figure | extracted | not met, see below |
+| bias lines within 1 % after EN | 250 ns | 199.3 ns | 227.4 ns | 191.5 ns | schematic | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | met |
 | stage_full alone: DRC errors, LVS | 0, match | 0, match | | | layout | met |
-| stage_full alone: residue | 2 mV | 1.207 mV | 1.210 mV | 1.777 mV | extracted, schematic neighbours | open, see below |
+| stage_full alone: residue | 2 mV | 1.257 mV | 1.114 mV | 1.836 mV | extracted, schematic neighbours | open, see below |
 | model_dnl, model_sndr, model_agreement | | | | | | model not built |
 | logic_bench, flow_violations, flow_setup, flow_hold | | | | | | bench and flow not built |
 
-In that run the comparator rows took the latch outputs and select lines with the wiring that the extraction of stage_full gives them, but the comparators' inner nodes without theirs. On the drawn stage_full the 10 mV decision reads 2.14, 2.74 and 1.83 ns at tt, ss_cold and ff_hot, and the 1 mV row has no figure (`signoff sim signoff/adc.toml comparator`, branch runs recorded in the design notes). The ten mismatch samples of the residue spread from 1.055 to 1.315 mV (mean 1.188 mV, sigma 0.079 mV, mean plus three sigma 1.43 mV).
+The comparators run with their own extracted wiring, and the drawn ones are slower than the schematic and remember earlier decisions by more than 1 mV, so a 1 mV step from the measured threshold does not flip them and that row has no figure (design notes, comparator notes 14 to 16). The ten mismatch samples of the residue spread from 1.141 to 1.581 mV (mean 1.317 mV, sigma 0.143 mV, mean plus three sigma 1.75 mV), against the 1.4 mV that the mismatch-margin row of `signoff/pending` asks for. Mismatch moves stage one's output common mode by tens of millivolts (894 to 959 mV over the ten samples of the CI run of f248e5a), and the residue's gain error grows steeply above 0.9 V of common mode (design notes, OTAs, note 12); which devices carry the spread is not traced yet.
 
 The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. The rows of stage_full's own configuration need the residue bench's neighbours (clkgen, bias, stage_scaled), which stay schematics, so signoff holds its residue row open although stage_full itself is extracted there too. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
 
