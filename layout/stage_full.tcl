@@ -46,7 +46,6 @@ set size(cmp_sr_n)       {n 1 0.15 1}
 set input_units 4
 set cap_unit {10 10}
 set cap_cmfb {7 7}
-set cap_refresh {7 7}
 
 set devtype(n)  sky130_fd_pr__nfet_01v8
 set devtype(nl) sky130_fd_pr__nfet_01v8_lvt
@@ -348,11 +347,12 @@ foreach name [array names capsite] {
     if {[lindex $capsite($name) 0] >= $cap_columns / 2} {lappend mirrored $name}
 }
 
-# CMFB capacitors of the OTA, placed at the ends of the CMFB switch row
-mim xota_xc3 $cap_refresh ota_bp ota_ap
+# CMFB capacitors of the OTA, placed at the ends of the CMFB switch row;
+# the refresh capacitors are as large as the main ones
+mim xota_xc3 $cap_cmfb ota_bp ota_ap
 mim xota_xc1 $cap_cmfb cmfb voutp
 mim xota_xc2 $cap_cmfb cmfb voutn
-mim xota_xc4 $cap_refresh ota_bn ota_an
+mim xota_xc4 $cap_cmfb ota_bn ota_an
 lappend mirrored xota_xc2 xota_xc4
 
 proc transmission_gate {name size_n size_p a b on on_b} {

@@ -15,8 +15,11 @@ Every ngspice run is single-threaded, and `signoff run` starts as many runs at o
 | comparator, and each of ten samples | stage_full extracted, both comparators with the decode | | 13.7 to 15.6 min | 15.2 min | 13.5 min |
 | loop | two MDACs, transient and AC | 1.1 us | 0.9 min | 1.2 min | 1.0 min |
 | bias, modelcheck (nine runs), logic | block, operating points, RTL | | under 1 min each | | |
+| planted faults ota_cascode_wide and layout_cf_to_cs | loop at every corner, LVS | | 1.5 min and 0.4 min | | |
 
 Against the CI run of commit 6e85780 (73.4 minutes), the comparator bench grew from about 26 to 195 run-minutes, because it now simulates the extracted stage_full instead of one comparator with typed wire loads, and clkgen from 14 to 25. The whole-macro runs took 20 to 30 % longer than in that run (ramp at ss_cold 74.9 against 61.5 minutes, wake at ff_hot 28.7 against 22.1), with the drawn stage_full's new wiring and the high_po vbcn leg, and the cause of that rise is not measured. The ramp at ss_cold, the longest run, starts first and ends after 75 minutes, and the comparator and clkgen runs fill the cores behind it, so the wall time of 118 minutes sits just under two hours; the comparator bench must get cheaper before the model bench and the logic as gates are added.
+
+The whole macro now runs at 11 to 15 CPU minutes per simulated microsecond (convert 13.1, ramp 12.8 to 15.0, wake 11.2 to 12.8), against 6.7 to 7.1 in the first cut. Gear integration, which the fixture sets because trapezoidal steps of 0.5 ns let a wake flop flip at a clock edge (design notes, whole converter, note 7), costs about 25 %, measured on a 750 ns residue run of one mismatch sample (1.45 against 1.93 CPU minutes). The extracted stage_full brings its coupling capacitors and one device instance for each finger into each of its two instances, and costs most of the rest.
 
 ## What would cut it
 

@@ -25,7 +25,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 9. The CM loop closed inside the OTA leaf, so no probe outside the cell could break it. The CMFB network output (cmfb) and the gates of the CMFB-driven loads (cmfb_gate) are now separate ports, joined in the stage netlists, and the loop bench breaks the loop there.
 10. The loop bench gave no figure at the crossing of ff, 1.89 V and -40 C, because the input pairs of both OTAs fell short of its saturation line (vdsat plus 50 mV) in both phases. At the end of auto-zero ota_full's pair had 0.127 V across it against a vdsat of 0.087 V, and ota_scaled's 0.136 V against 0.090 V. The pair's drain sits at vbcn less the cascode Vgs and its source at the input common mode less the pair's own Vgs. The two Vgs move alike with temperature, but vbcn comes from a long diode deep in strong inversion, whose overdrive grows with temperature. vbcn rose from 1.132 V at ff_cold_high to 1.244 V at ff_hot_low, and the drain sat at 0.383 V at the crossing against 0.546 V at ff_hot (`signoff sim signoff/crossings.toml loop --corner ff_cold_high`, commit 7466291). A 6 kohm xhigh_po resistor under the diode, whose resistance falls by about a quarter from -40 to 85 C, cleared both pairs (commit dbbbb66) but brought a power-down state of milliamperes, which note 11 traces to the resistor's model. The diode is now W 6 in two fingers at L 4.6, with less overdrive, on a high_po resistor of W 0.35 and L 7.5 (about 7 kohm), whose model is a plain resistor. In an operating point of the bias cell alone, vbcn goes from 1.134 V at ff_cold_high to 1.256 V at ff_hot without the resistor, and from 1.178 to 1.206 V with it. At ff_cold_high the input pairs now clear the saturation line by 24 mV (ota_full, both phases) and the margins read 76.67 and 91.21 deg (`signoff sim signoff/crossings.toml loop --corner ff_cold_high --samples 0`). The resistor makes vbcn follow the resistor corner, so at ff with high passives vbcn rises from 1.256 to 1.285 V and the residue there from 1.556 to 1.722 mV, while at ss 1.71 V 85 C it falls from 1.857 to 1.819 mV and at ff_hot from 1.762 to 1.738 mV (`signoff sim signoff/crossings.toml residue` and `signoff sim signoff/adc.toml residue`, `--samples 0`). The bias lines settle in 211 ns at ss_cold.
 11. The power-down state of note 10 came from the kit's xhigh_po model, not from the circuit. The model's body resistance is rbody (1 - bp2 + bp2 sqrt(1 + (bq2 Efac |V|)^2)) with bp2 = -0.1228, which turns negative above about 22 V across the body at L 0.9, so a solution far outside the model's range acts as a source. The power-down deck needs true gmin stepping for its operating point, and with the bias cell of dbbbb66 that operating point put vbcn_r, the node between the diode and the resistor, at 95.6 kV (plain ngspice `op` of the powerdown deck at tt and 85 C, bias nodes printed); the transient then read 2.384 mA out of the bias cell's vdda pin. A power-down clamp on vbcn_r did not remove it, because the residue deck at ff_hot then settled at 45.1 kV and its transient stopped at 2.5 ns with too small a time step. The xhigh_po resistor is not used anywhere, and the vbcn leg uses high_po instead (note 10), with which power-down reads 0.446 uA at tt and 1.712 uA at ff_hot (`signoff sim signoff/adc.toml powerdown --samples 0`).
-12. Moving the decode row (layout note 5) raised the residue error at tt from 1.209 to 1.271 mV, and its fitted gain error from -0.228 to -0.254 %, while the new vbcn leg of note 10 alone left it at 1.207 mV (`signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0` on commit 336d1d3, on it with the new bias cell, and on the branch with the old one). Stage one's output common mode during amplification rose from 913 to 930 mV with the move. The clock tracks now pass closer to the plates of the CMFB refresh capacitors (ps_b to ota_bp 0.89 to 2.69 fF, ps_b to ota_an 1.18 to 2.32 fF), and the charge that the clock edges leave on those plates sets the voltage that the refresh capacitors carry to the main ones. Plain ngspice reruns of the tt residue deck with single groups of the old coupling capacitors put back into the new extracted netlist showed it: the couplings of the four refresh plates brought the common mode back to 909 mV and the gain error to -0.236 %, and those of the clocks to 913 mV and -0.234 %, while those of cmfb, the outputs, vcmref or the top plates left 930 mV and -0.25 %. The gain error grows steeply with the common mode: 20 mV added between vcmref and stage one in the same deck gave 1.143 mV at 899 mV of common mode and 1.650 mV at 945 mV (gain error -0.229 and -0.293 %). The ten mismatch samples of the CI run of f248e5a spread in common mode from 894 to 959 mV, and its worst sample (1.643 mV) sat at 947 mV. The refresh capacitors grew from 5 x 5 to 7 x 7 um, the size of the main ones, so the same clock charge moves the stored voltage half as much and a wrong state halves each cycle. With the layout redrawn the residue reads 1.238 and 1.830 mV at tt and ff_hot (common mode 922 mV at tt), against 1.276 and 1.853 mV before, and the loop gives 76.69, 65.35 and 77.01 deg at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0`, and `loop --corner tt,ss_cold,ff_hot`); DRC and LVS are clean, and stage_full keeps its 40,311 um2, because the larger capacitors fit the ends of the CMFB row. The worst mismatch sample of that CI run falls from 1.643 to 1.547 mV in the same deck with the larger refresh capacitors. The spread of the common mode over mismatch and the steep loss of gain above 0.9 V of common mode remain; which devices carry the spread is not traced yet.
+12. Moving the decode row (layout note 5) raised the residue error at tt from 1.209 to 1.271 mV, and its fitted gain error from -0.228 to -0.254 %, while the new vbcn leg of note 10 alone left it at 1.207 mV (`signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0` on commit 336d1d3, on it with the new bias cell, and on the branch with the old one). Stage one's output common mode during amplification rose from 913 to 930 mV with the move. The clock tracks now pass closer to the plates of the CMFB refresh capacitors (ps_b to ota_bp 0.89 to 2.69 fF, ps_b to ota_an 1.18 to 2.32 fF), and the charge that the clock edges leave on those plates sets the voltage that the refresh capacitors carry to the main ones. Plain ngspice reruns of the tt residue deck with single groups of the old coupling capacitors put back into the new extracted netlist showed it: the couplings of the four refresh plates brought the common mode back to 909 mV and the gain error to -0.236 %, and those of the clocks to 913 mV and -0.234 %, while those of cmfb, the outputs, vcmref or the top plates left 930 to 934 mV and -0.25 %. The gain error grows steeply with the common mode: 20 mV added between vcmref and stage one in the same deck gave 1.143 mV at 899 mV of common mode and 1.650 mV at 945 mV (gain error -0.229 and -0.293 %). The ten mismatch samples of the CI run of f248e5a spread in common mode from 894 to 959 mV, and its worst sample (1.643 mV) sat at 947 mV. The refresh capacitors grew from 5 x 5 to 7 x 7 um, the size of the main ones, so the same clock charge moves the stored voltage half as much and a wrong state halves each cycle. With the layout redrawn the residue reads 1.238 and 1.830 mV at tt and ff_hot (common mode 922 mV at tt), against 1.276 and 1.853 mV before, and the loop gives 76.69, 65.35 and 77.01 deg at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0`, and `loop --corner tt,ss_cold,ff_hot`); DRC and LVS are clean, and stage_full keeps its 40,311 um2, because the larger capacitors fit the ends of the CMFB row. The worst mismatch sample of that CI run falls from 1.643 to 1.547 mV in the same deck with the larger refresh capacitors. The spread of the common mode over mismatch and the steep loss of gain above 0.9 V of common mode remain; which devices carry the spread is not traced yet.
 
 ## Comparator, switches and clocks
 
