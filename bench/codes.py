@@ -73,6 +73,21 @@ def sampling_edges(time, ph1e):
     return falls[falls > rises[0]]
 
 
+def preset_cycles(time, clk, preset):
+    """CLK rising edges between the one rise and the one fall of the preset."""
+    level = 0.5 * clk.max()
+    if preset[0] > level:
+        raise MeasureError("the preset is high at the start")
+    rises = crossings(time, preset, level, True)
+    falls = crossings(time, preset, level, False)
+    if len(rises) != 1:
+        raise MeasureError(f"the preset rises {len(rises)} times where once is due")
+    if len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasureError("the preset does not fall once after it rises")
+    edges = crossings(time, clk, level, True)
+    return int(np.count_nonzero((edges > rises[0]) & (edges < falls[0])))
+
+
 def ideal_code(vdiff):
     return (vdiff / FULL_SCALE + 0.5) * CODES - 0.5
 
@@ -150,8 +165,9 @@ def convert(path, count):
 
 
 def wake(path):
-    wave = read_wave(path, ["clk", "ph1e", "dvalid", *[f"d{bit}" for bit in range(8)], "srcp", "srcn", "en"])
+    wave = read_wave(path, ["clk", "ph1e", "dvalid", *[f"d{bit}" for bit in range(8)], "srcp", "srcn", "en", "preset"])
     time = wave["time"]
+    preset = preset_cycles(time, wave["clk"], wave["preset"])
     enable = crossings(time, wave["en"], 0.5 * wave["en"].max(), True)
     if len(enable) == 0:
         raise MeasureError("EN never rises")
@@ -167,6 +183,7 @@ def wake(path):
     if first >= count:
         raise MeasureError(f"the last of {count} valid codes is wrong")
     print(f"t_us = {(codes.launch[first] - enable[0]) * 1e6:.3f}")
+    print(f"preset_cycles = {preset}")
 
 
 def pulse(path):

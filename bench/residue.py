@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from codes import MeasureError, crossings, read_wave, sampling_edges
+from codes import MeasureError, crossings, preset_cycles, read_wave, sampling_edges
 
 # the residue counts as the next stage takes it, just before stage two's early phase opens
 # its top plates, because stage two's comparators kick the node as that edge passes
@@ -12,8 +12,9 @@ SETTLED_BEFORE_S = 0.2e-9
 
 
 def residue(path, count):
-    wave = read_wave(path, ["ph2e", "ph1e", "outp", "outn", "h", "l", "srcp", "srcn", "vrefp", "vrefn"])
+    wave = read_wave(path, ["clk", "preset", "ph2e", "ph1e", "outp", "outn", "h", "l", "srcp", "srcn", "vrefp", "vrefn"])
     time = wave["time"]
+    preset = preset_cycles(time, wave["clk"], wave["preset"])
     samples = sampling_edges(time, wave["ph1e"])
     if len(samples) == 0:
         raise MeasureError("ph1e never falls")
@@ -49,6 +50,7 @@ def residue(path, count):
     print(f"offset_mv = {offset * 1000:.3f}")
     print(f"gain_error_pct = {gain * 100:.4f}")
     print(f"inputs = {count}")
+    print(f"preset_cycles = {preset}")
 
 
 def main(argv=None):

@@ -69,7 +69,7 @@ cwr3p r3p vssa 10f
 cwr3n r3n vssa 10f
 
 .control
-save clk srcp srcn vrefp_src vrefn_src ph1e ph2e r1p r1n s1_h s1_l
+save clk preset srcp srcn vrefp_src vrefn_src ph1e ph2e r1p r1n s1_h s1_l
 tran 0.5n 2.2u
 
 let outp = v(r1p)
@@ -80,6 +80,6 @@ let vrefp = v(vrefp_src)
 let vrefn = v(vrefn_src)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt ph2e ph1e outp outn h l srcp srcn vrefp vrefn
+wrdata wave.txt clk preset ph2e ph1e outp outn h l srcp srcn vrefp vrefn
 .endc
 .end

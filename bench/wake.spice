@@ -31,12 +31,13 @@ cdvalid dvalid 0 20f
 + v(xdut.xstage5.cmfb)={cmfb_start*vdd} v(xdut.xstage6.cmfb)={cmfb_start*vdd}
 
 .control
-save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e
+save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e xdut.preset
 tran 0.5n 2.4u
 
 let ph1e = v(xdut.ph1e)
+let preset = v(xdut.preset)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt clk ph1e dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn en
+wrdata wave.txt clk ph1e dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn en preset
 .endc
 .end

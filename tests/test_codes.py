@@ -70,7 +70,7 @@ def logic_columns(stop, clk_events, ph1e_events, valid_events, enable_events, co
 
 
 def make_run(path, *, count=20, wake_cycle=1, aperture=0.0, tone=True, level=0.1,
-             shift=0, errors=None, enable=False, codes_override=None, glitch=False):
+             shift=0, errors=None, enable=False, codes_override=None, glitch=False, preset=(0, 3)):
     """A wake and `count` conversions, written as the convert and wake decks write them."""
     preset_end = FIRST_RISE + (wake_cycle + 3) * PERIOD
     first = int(round((preset_end - FIRST_RISE) / PERIOD))
@@ -115,6 +115,11 @@ def make_run(path, *, count=20, wake_cycle=1, aperture=0.0, tone=True, level=0.1
     columns["srcn"] = 0.9 - difference / 2
     if enable:
         columns["en"] = ramp(times, enable_events, EDGE, 0.0)
+
+    # the preset rises and falls just after CLK rising edges, counted from the wake cycle
+    preset_events = [(rises[wake_cycle + cycle] + OUTPUT_DELAY, VDD * (index % 2 == 0))
+                     for index, cycle in enumerate(preset)]
+    columns["preset"] = ramp(times, preset_events, 0.5e-9, 0.0)
     write_wave(path, columns)
     return {"samples": samples, "launches": launches, "enable": enable_events[0][0],
             "values": values, "ideal": (vdiff(samples) + 0.5) * 256 - 0.5}
@@ -269,11 +274,11 @@ def test_command_line_exit_status(tmp_path):
 LEVEL = 153.5 / 256 - 0.5
 
 
-def wake_run(path, offsets):
+def wake_run(path, offsets, preset=(0, 3)):
     values = np.full(20, 153)
     for index, delta in offsets.items():
         values[index] += delta
-    return make_run(path, tone=False, level=LEVEL, enable=True, codes_override=values)
+    return make_run(path, tone=False, level=LEVEL, enable=True, codes_override=values, preset=preset)
 
 
 def test_wake_first_code_correct(tmp_path, capsys):
@@ -295,6 +300,36 @@ def test_wake_counts_from_last_wrong_code(tmp_path, capsys, offsets, first):
 
 def test_wake_last_code_wrong_fails(tmp_path, capsys):
     wake_run(tmp_path / "w.txt", {19: 3})
+    assert_fails(["wake", str(tmp_path / "w.txt")], capsys)
+
+
+def test_wake_preset_three_cycles(tmp_path, capsys):
+    wake_run(tmp_path / "w.txt", {})
+    status, figures, _ = run(["wake", str(tmp_path / "w.txt")], capsys)
+    assert status == 0
+    assert figures["preset_cycles"] == 3
+
+
+@pytest.mark.parametrize("cycles", [2, 4, 5])
+def test_wake_preset_wrong_length_counted(tmp_path, capsys, cycles):
+    wake_run(tmp_path / "w.txt", {}, preset=(0, cycles))
+    status, figures, _ = run(["wake", str(tmp_path / "w.txt")], capsys)
+    assert status == 0
+    assert figures["preset_cycles"] == cycles
+
+
+@pytest.mark.parametrize("preset", [(), (0,), (0, 1, 2, 4)])
+def test_wake_preset_not_one_pulse_fails(tmp_path, capsys, preset):
+    wake_run(tmp_path / "w.txt", {}, preset=preset)
+    assert_fails(["wake", str(tmp_path / "w.txt")], capsys)
+
+
+def test_wake_needs_preset(tmp_path, capsys):
+    wake_run(tmp_path / "w.txt", {})
+    lines = (tmp_path / "w.txt").read_text().splitlines()
+    drop = lines[0].split().index("preset")
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != drop) for line in lines]
+    (tmp_path / "w.txt").write_text("\n".join(kept) + "\n")
     assert_fails(["wake", str(tmp_path / "w.txt")], capsys)
 
 

@@ -47,7 +47,7 @@ def decision(vin):
     return 1 if vin > 0.125 else (-1 if vin < -0.125 else 0)
 
 
-def make_run(path, errors=None, inputs=INPUTS, early_amplification=True, contrary=()):
+def make_run(path, errors=None, inputs=INPUTS, early_amplification=True, contrary=(), preset=(0, 3)):
     errors = errors or {}
     count = len(inputs)
     rises = 100e-9 + PERIOD * np.arange(FIRST + count + 2)
@@ -84,7 +84,13 @@ def make_run(path, errors=None, inputs=INPUTS, early_amplification=True, contrar
     high = [(t + 0.5e-9, VDD * (vin > 0.125 or j in contrary)) for j, (t, vin) in enumerate(zip(samples, inputs))]
     low = [(t + 0.5e-9, VDD * (vin > -0.125 and j not in contrary)) for j, (t, vin) in enumerate(zip(samples, inputs))]
 
+    # the preset rises and falls just after CLK rising edges
+    clk = sorted([(t, VDD) for t in rises] + [(t, 0.0) for t in falls])
+    edges = [(rises[cycle] + 0.8e-9, VDD * (index % 2 == 0)) for index, cycle in enumerate(preset)]
+
     signals = {
+        "clk": points(clk, 1e-9, 0.0),
+        "preset": points(edges, 0.5e-9, 0.0),
         "ph2e": points(ph2e, 1e-9, 0.0),
         "ph1e": points(ph1e, 1e-9, 0.0),
         "outp": [(t, 0.9 + v / 2) for t, v in difference],
@@ -115,6 +121,16 @@ def test_ideal_residue(tmp_path, capsys):
     assert status == 0
     assert figures["err_mv"] < 0.01
     assert figures["inputs"] == 16
+    assert figures["preset_cycles"] == 3
+
+
+@pytest.mark.parametrize("cycles", [2, 4])
+def test_preset_wrong_length_counted(tmp_path, capsys, cycles):
+    make_run(tmp_path / "w.txt", preset=(0, cycles))
+    status, figures, _ = run([str(tmp_path / "w.txt"), "--count", "16"], capsys)
+    assert status == 0
+    assert figures["preset_cycles"] == cycles
+    assert figures["err_mv"] < 0.01
 
 
 @pytest.mark.parametrize("errors", [{5: 1.5e-3, 11: -0.7e-3}, {5: 0.7e-3, 11: -1.5e-3},
@@ -169,7 +185,13 @@ def test_missing_file(tmp_path, capsys):
     assert_fails([str(tmp_path / "absent.txt"), "--count", "16"], capsys)
 
 
-@pytest.mark.parametrize("column", ["vrefn", "h", "ph2e"])
+@pytest.mark.parametrize("preset", [(), (0, 1, 2, 4), (1,)])
+def test_preset_not_one_pulse_fails(tmp_path, capsys, preset):
+    make_run(tmp_path / "w.txt", preset=preset)
+    assert_fails([str(tmp_path / "w.txt"), "--count", "16"], capsys)
+
+
+@pytest.mark.parametrize("column", ["vrefn", "h", "ph2e", "preset", "clk"])
 def test_missing_column(tmp_path, capsys, column):
     make_run(tmp_path / "w.txt")
     lines = (tmp_path / "w.txt").read_text().splitlines()
