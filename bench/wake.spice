@@ -3,7 +3,9 @@ odile-stage wake: enable to first correct code from a CMFB state at either rail
 .include $ROOT/bench/fixture.spice
 
 * EN rises 50 ps before the CLK edge at 101.5 ns, inside the synchroniser's setup window
-ven en_src 0 pwl(0 0 100.95n 0 101.95n {vdd})
+* en_ns moves the middle of its 1 ns ramp across that window
+.param en_ns = 101.45
+ven en_src 0 pwl(0 0 {en_ns * 1e-9 - 0.5e-9} 0 {en_ns * 1e-9 + 0.5e-9} {vdd})
 ren en_src en 50
 
 * DC input at the centre of code 200
