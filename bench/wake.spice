@@ -3,7 +3,9 @@ odile-stage wake: enable to first correct code from a CMFB state at either rail
 .include $ROOT/bench/fixture.spice
 
 * EN rises 50 ps before the CLK edge at 101.5 ns, inside the synchroniser's setup window
-ven en_src 0 pwl(0 0 100.95n 0 101.95n {vdd})
+* en_ns moves the middle of its 1 ns ramp across that window
+.param en_ns = 101.45
+ven en_src 0 pwl(0 0 {en_ns * 1e-9 - 0.5e-9} 0 {en_ns * 1e-9 + 0.5e-9} {vdd})
 ren en_src en 50
 
 * DC input at the centre of code 200
@@ -31,12 +33,13 @@ cdvalid dvalid 0 20f
 + v(xdut.xstage5.cmfb)={cmfb_start*vdd} v(xdut.xstage6.cmfb)={cmfb_start*vdd}
 
 .control
-save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e
+save clk en dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn xdut.ph1e xdut.preset
 tran 0.5n 2.4u
 
 let ph1e = v(xdut.ph1e)
+let preset = v(xdut.preset)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt clk ph1e dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn en
+wrdata wave.txt clk ph1e dvalid d0 d1 d2 d3 d4 d5 d6 d7 srcp srcn en preset
 .endc
 .end
