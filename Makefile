@@ -70,12 +70,22 @@ test: deps views
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration; only a last line of SIGNOFF PASS is signed off
+# The other configurations run beside adc.toml on two cores each, so that their runs fill
+# the cores that adc.toml leaves idle behind its longest runs; their logs follow adc's.
+SIDE_CONFIGS := $(filter-out signoff/adc.toml,$(CONFIGS))
+
 check: test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD)/check
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j 2 > $(BUILD)/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/adc.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat $(BUILD)/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # 30 ns EN pulse on the whole macro at every corner
 en-pulse: views
