@@ -5,21 +5,22 @@ odile-stage comparator: thresholds and decision time of stage one's two comparat
 
 * ramp_on selects the threshold ramps (1) or the overdrive steps (0)
 .param ramp_on = 1
-.param ramp_step = 5m
-.param ramp_count = 40
-.param low_start = -0.225
-.param high_start = 0.025
+.param ramp_step = 10m
+.param ramp_count = 10
+.param low_start = -0.150
+.param high_start = 0.040
 .param threshold_low = -0.125
 .param threshold_high = 0.125
 .param overdrive_big = 10m
 .param overdrive_small = 1m
 
 * strobes at strobe_first + k period
-* each ramp starts with ten lead-in strobes of 5 mV, because the tail nodes float during reset and
-* remember the jump between the ramps, which moves the next threshold by more than 12 mV at ff
+* each ramp starts with two lead-in strobes of 5 mV, because the tail nodes float during reset
+* and the first decision after the operating point or the jump between the ramps is off by a
+* millivolt or more
 .param strobe_first = 51.5n
 .param period = 100n
-.param lead = 10
+.param lead = 2
 .param lead_step = 5m
 .param second = {lead + ramp_count + 1}
 .param low_end = {low_start + ramp_count * ramp_step}
@@ -113,24 +114,43 @@ save ps_b pa h l xstage.h_b xstage.l_b xstage.selp xstage.selp_b xstage.seln xst
 + xstage.sel0 xstage.sel0_b vddd_src
 let strobe_first = 51.5n
 let period = 100n
-let lead = 10
+let lead = 2
+let level_low = -0.125
+let level_high = 0.125
 let threshold_low = -0.125
 let threshold_high = 0.125
 let valid = 1
 
-* coarse ramps of 5 mV over 200 mV, then fine ramps of 0.25 mV over 10 mV
-* the coarse span covers the drawn high comparator, whose threshold sits some 40 mV low
+* rising ramps of 10, 1 and 0.25 mV per strobe, each across the step before and a margin
+* The comparators remember earlier decisions, so the search is never a bisection. Every ramp
+* rises, and the last keeps the 0.25 mV grid about the nominal thresholds and reads a flip only
+* after two of its own strobes, so a threshold is read at the same level and after the same
+* history as with wider ramps.
+* the first ramps cover offsets of -85 to +15 mV (high) and -25 to +75 mV (low)
 * a threshold is the midpoint of the inputs at the strobe that flips the decision and at the one before
-foreach pass 1 2
+foreach pass 1 2 3
   if $pass = 1
-    let step = 5m
-  else
-    let step = 0.25m
+    let step = 10m
+    let count = 10
+    let first_flip = 1
+    let low_start = -0.150
+    let high_start = 0.040
   end
-  let count = 40
+  if $pass = 2
+    let step = 1m
+    let count = 12
+    let first_flip = 1
+    let low_start = level_low - 11m
+    let high_start = level_high - 11m
+  end
+  if $pass = 3
+    let step = 0.25m
+    let count = 10
+    let first_flip = 2
+    let low_start = level_low - 1.5m
+    let high_start = level_high - 1.5m
+  end
   let second = lead + count + 1
-  let low_start = threshold_low - count * step / 2
-  let high_start = threshold_high - count * step / 2
   alterparam ramp_on = 1
   alterparam ramp_step = $&step
   alterparam ramp_count = $&count
@@ -139,18 +159,25 @@ foreach pass 1 2
   reset
   let ramp_end = strobe_first + (second + lead + count) * period + 10n
   let high_from = strobe_first + second * period - 10n
-  tran 0.5n $&ramp_end 0 0.5n
+  * a 2 ns step ceiling gave the same decisions as 0.5 ns with a third fewer time points
+  tran 0.5n $&ramp_end 0 2n
   let mid = 0.5 * v(vddd_src)[0]
+
+  * a failed meas keeps the old value, so both start outside every ramp
+  let flip_low = 0
+  let flip_high = 0
   meas tran flip_low when v(l)=$&mid rise=1 from=70n
   meas tran flip_high when v(h)=$&mid rise=1 from=$&high_from
   let strobe_low = floor((flip_low - strobe_first) / period) - lead
   let strobe_high = floor((flip_high - strobe_first) / period) - second - lead
-  if strobe_low < 1 | strobe_low > count | strobe_high < 1 | strobe_high > count
+  if strobe_low < first_flip | strobe_low > count | strobe_high < first_flip | strobe_high > count
     echo "error: a threshold lies outside ramp $pass"
     let valid = 0
   end
-  let threshold_low = low_start + (strobe_low - 0.5) * step
-  let threshold_high = high_start + (strobe_high - 0.5) * step
+  let level_low = low_start + strobe_low * step
+  let level_high = high_start + strobe_high * step
+  let threshold_low = level_low - 0.5 * step
+  let threshold_high = level_high - 0.5 * step
 end
 
 * overdrive steps from the measured thresholds
