@@ -67,3 +67,4 @@ Each entry is a design failure met while building odile-stage, with its cause an
 9. Within each decision region the residue error at ff_hot falls linearly with the ideal output, at -0.25 to -0.37 %. This is the finite loop gain of ota_full in its amplifying MDAC, 517 at 10 kHz in the loop bench at ff_hot (`signoff sim signoff/adc.toml loop --corner ff_hot --samples 0`, dm_full_amplify.txt), so 1/(A beta) alone is about 0.2 %. A plain ngspice dc sweep of ota_full with the bias cell and an ideal common-mode servo, its differential output held from -0.52 to +0.52 V at ff_hot and code 4, showed the gain falling from 65.6 dB at zero to 55.6 dB at 0.48 V. At the 0.66 V output low the NMOS cascode had 117 mV of vds against a vdsat of 92 mV and a gds of 168 uS (18 uS on the other side), while the input pair below it kept 116 mV above its vdsat. A vbcn 50 mV lower gave the cascode room but took it from the input pair, and the error at 0.48 V grew. Longer cascodes raise gm ro with little change of the input-pair drain, but only with more gate area: at the same W L the error at 0.48 V moved by 3 % at most. L = 1 um at W = 100 and 200 um cut it by 12 and 17 %, and the added gate load on the input-pair drains cut the auto-zero phase margin of ota_full at ss_cold from 69.4 deg to 61.1 and 50.9 deg in the loop bench. The NMOS cascodes are now W = 100 um at L = 0.75 um (nearly the same 12 % less dc error, 65.4 deg at code 4 and 63.2 deg at code 7 at ss_cold). Their gates slowed vbcn after EN to 246 to 254 ns in the bias bench (`signoff sim signoff/adc.toml bias --corner tt,ss_cold,ff_hot --samples 0`), over the 250 ns line, so the vbcn diode and its mirror leg were doubled to 30 uA (15 uA more from VDDA) at the same vbcn (within 1.3 mV). The bias lines then settle in 182 to 208 ns, the worst line being vbcp at ss_cold. On the extracted stage_full (`signoff sim signoff/adc.toml residue --corner CORNER --samples 0`) the residue error fell from 1.931 to 1.759 mV at ff_hot (gain error -0.332 to -0.298 %, offset 0.38 mV unchanged), from 1.331 to 1.231 mV at tt and from 1.284 to 1.177 mV at ss_cold, and the loop gain at ff_hot rose from 517 to 634. The same deck at ff_hot with trim_code set to 7, run before the vbcn change, read 1.819 mV. That leaves 0.24 mV of margin at ff_hot, short of the 0.4 mV aimed at. Further loop gain from the cascodes costs auto-zero phase margin at ss_cold, and the 0.38 mV offset, whose source is not measured yet, is the other part of the worst error.
 10. The 0.36 mV residue offset comes from the drawn stage_full, and about half of it from the auto-zero clock. At tt the residue bench gives an offset of -0.002 mV and an error of 0.53 mV with the schematic stage_full, against 0.355 mV and 1.207 mV with the extracted one (`signoff sim signoff/adc.toml residue --corner tt --samples 0`, with and without `--schematic`, commit c1a5bf0). In the first channel of the cell the top-plate tracks overlap across the axis, because the input pair is interdigitated, so xp takes the level next to the lower tracks (pse, vssa and the tail) and xn the level above it. The extraction couples pse 0.766 fF to xp and 0.724 fF to xn, and the tail 4.15 and 3.71 fF. Plain ngspice of the same tt deck with the pse coupling of xp set to that of xn moved the offset to 0.184 mV and the error to 1.037 mV, while setting xp's couplings to the tail, vssa and the pair drains to xn's left the offset at 0.346 mV. The clocks ps, ps_b, pa and pa_b also couple unevenly to the two outputs and the CMFB nodes (ps 1.57 fF to voutp against 0.43 fF to voutn), and their share of the rest was not measured. A wire plan whose P and N halves are mirror images, with a static net between each top plate and the clock tracks, is the fix, and it is not drawn yet.
 11. The extracted stage_full's residue gain error (-0.247 % at tt, against -0.104 % on the schematic stage_full) and the spread of the mismatch samples were split up in plain ngspice reruns of the residue decks. Taking the two 0.40 fF couplings between each top plate and its own output (xp to voutp, xn to voutn), which act as extra feedback capacitance, out of the extracted netlist of the CI run of 78fb801 gives 0.946 mV and -0.155 % at tt, against 1.238 mV and -0.247 % with them. On the schematic stage_full (`signoff sim signoff/adc.toml residue --corner tt --samples 2 --schematic`) samples 1 and 2 read 0.635 and 0.660 mV at 921.8 and 942.0 mV of output common mode, against 0.524 mV and 911.6 mV without mismatch. With the mismatch switched on inside one subcircuit only (a .param MC_MM_SWITCH in that subcircuit's definition, which keeps every draw; a wrapper around single extracted devices does not, since sample 1 with every wrapper left on read 3.505 mV against 1.643 mV), the bias cell alone puts sample 1 at 920.4 mV and sample 2 at 938.2 mV of common mode, while ota_full, the switches, stage_full's own capacitors and auto-zero switches, and clkgen move sample 1 by 1.2 mV at most. In the bias-only runs vcmref and vbp move by 1.3 mV at most, but vbn by -4.9 and -13.2 mV and vbcn by -22.4 and +27.0 mV. The common mode thus follows vbn, the gate of every OTA's tail: the CMFB has to carry the tail current that the bias cell's replica sets, and it moves the output common mode to do so. A larger tail replica and vbcn leg in the bias cell, and less coupling from each top plate to its output in the drawing (or Cs enlarged to match it), come next; neither is run yet.
+12. stage_full's own configuration reads a higher residue error than the whole-macro configuration on the same extraction: 1.297 against 1.238 mV at tt, 1.206 against 1.142 mV at ss_cold and 1.876 against 1.830 mV at ff_hot (`signoff run signoff/stage_full.toml` on commit e079ba0, and `signoff sim signoff/adc.toml residue --corner CORNER --samples 0` on commit 9baf254). Both run the same leaves and the same extracted stage_full, and differ only in clkgen's kit cells. signoff takes the kit cells inside a cell listed by its schematic from the kit's SPICE netlists, which give only width and length, and it extracts the kit cells that a testbench instantiates itself from the kit's layout, with their junction areas and internal wiring. In the standalone testbench clkgen is part of the bench, so its flops, delay cells and drivers are extracted. The standalone deck run with every kit cell taken from the kit's SPICE (plain ngspice of the signoff run folder) reads the whole-macro figures exactly (1.238 mV, offset 0.305 mV, gain error -0.2471 %), and with only clkgen's cells extracted it reads the standalone ones (1.298 mV). The extracted cells lengthen the gap from ph1e falling to ph2e rising from 2.96 to 3.91 ns at tt, from 4.05 to 5.53 ns at ss_cold and from 2.40 to 3.14 ns at ff_hot, and slow the phase edges from 54 to about 70 ps (20 to 80 %), so stage one amplifies 0.93 ns less at tt before its residue is taken. The cells' own wiring gives about three quarters of the longer gap and the junction areas the rest. The extracted cells are the closer model of the drawn macro, so the whole-macro rows that depend on clkgen's timing, the clkgen non-overlap rows among them, are taken with a clock generator that runs faster than its cells will. The clkgen bench has not been run with extracted kit cells yet, and its longest non-overlap reads 4.801 ns at ss_cold against the 5 ns maximum.
