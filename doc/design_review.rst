@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. After the first cut a second review read the changed plan and the first-cut netlists, and its findings are rows 13 to 22. The two changes that the first cut made to the plan went through the same review and close the table. Each finding below is stated in the project's terms, with the fix that the plan took, the test or run that covers it, and its status in this tree. Status "open" means that the covering run is not built yet or does not pass yet; every open item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. After the first cut a second review read the changed plan and the first-cut netlists, and its findings are rows 13 to 22. A third review read the drawn stage and the CPU budget, and its findings on CI time, stage_full's own configuration, the comparator's memory and the integration method are rows 23 to 26. The two changes that the first cut made to the plan went through the same review and close the table. Each finding below is stated in the project's terms, with the fix that the plan took, the test or run that covers it, and its status in this tree. Status "open" means that the covering run is not built yet or does not pass yet; every open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,30 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The model's residue is judged against the decision that the transistors made.
      - ``model_agreement`` row.
      - open, the model is not built yet
+   * - 23
+     - The CI run of the last landing took 118 of its 120 minutes, its runs about 815 run-minutes (ramp 208, comparator 195, wake 172, residue 166). The model bench and the gates would push it past the limit, and a cut can look harmless at tt while it hides a failure elsewhere.
+     - serious
+     - A CPU budget by bench: at most 480 run-minutes and 70 minutes on 8 cores before the model, no run over 55. A cut that only changes how a bench simulates leaves every figure where it was, shown before and after on one tree. A new integration method or step ceiling is qualified on wake at every corner, both CMFB starts and EN across the setup window, and on the ten residue samples, with the preset length printed and checked.
+     - A timed fresh-clone CI run; before-and-after tables in ``doc/cpu_time.md``.
+     - CISTATUS23
+   * - 24
+     - ``signoff/stage_full.toml`` listed clkgen, bias and the other leaves without a layout, so signoff judged its residue row as a schematic run and the configuration stayed open although stage_full was extracted.
+     - serious
+     - Its library lists stage_full alone, with the leaves that LVS needs in its schematic. Its residue testbench takes clkgen, bias and stage_scaled's leaves from their netlists.
+     - ``signoff/stage_full.toml`` ends in SIGNOFF PASS.
+     - CISTATUS24
+   * - 25
+     - The drawn comparators remember earlier decisions by more than 1 mV, and by 12 mV or more after a 250 mV step at ff, 1.71 V and 85 C, because their tail nodes float in reset. The 1 mV decision row has no figure, the threshold bench must strobe slowly, and a bisection would be fooled by one wrong branch.
+     - serious
+     - Every inner node is reset in the reset phase, with hvt devices where they sit across the supply in power-down. The threshold bench ramps one way, coarse then fine.
+     - ``comparator`` bench at every corner and on ten samples: memory, thresholds, decision times; ``powerdown`` row.
+     - open: the threshold bench now ramps upward in three passes of 10, 1 and 0.25 mV and reads the same thresholds as before in all thirteen runs (``doc/cpu_time.md``); the reset of the inner nodes is not drawn yet, so the 1 mV row still has no figure and is listed in ``signoff/pending``
+   * - 26
+     - Gear integration, about 25 % of every whole-macro run, covers a wake-flop node that rang under the trapezoidal rule and lengthened the preset to four cycles in one mismatch sample. A slip of one cycle moves the wake figure by only 0.1 us, so the wake row alone would not show it.
+     - minor
+     - The cause is removed in the circuit or the rule damped, and the change is qualified as in row 23.
+     - Preset length printed and checked in the wake and residue benches.
+     - CISTATUS26
    * - A
      - Change of the first cut: with the comparators strobed on the early phase, stage two's comparators kicked stage one's held output by several millivolts, and the first residue run read 12 mV.
      - reviewed change

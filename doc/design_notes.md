@@ -40,11 +40,12 @@ Each entry is a design failure met while building odile-stage, with its cause an
 9. The faster drivers cut the non-overlap to 1.77 ns at ff_hot. A fourth dlygate4sd3 in each wait chain gave 1.8 to 2.4 ns over the corners. That cell has since been removed (note 10 and whole-converter note 3).
 10. dlygate4sd3 had to go, and the cells that pass the parameter check spread more over the corners. Chains of four cells into 3 fF gave 0.29 to 0.54 ns per clkdlybuf4s50_1 (a ratio of 1.82), while dlygate4sd1, dlygate4sd2 and clkdlybuf4s15 to s25 gave ratios of 1.8 to 2.0 at a third to half the delay. Each lead chain is now two clkdlybuf4s50_1 and each wait chain four clkdlybuf4s50_1 and one clkdlybuf4s15_1, and the first stage of each complement driver grew (inv_2, nand2_2) to cut the complement's lag. The clkgen bench gives a non-overlap of 1.63 to 4.66 ns and an early-to-late gap of at least 0.73 ns at the three corners, and 1.555 ns and 0.698 ns at ff, 1.89 V and -40 C, the thinnest crossing.
 11. The comparator decision at 10 mV overdrive, strobe to the reference-switch gates through the decode, took 1.557 ns at ss_cold against the 1.5 ns floor of the non-overlap window. The latch outputs switched 0.72 to 0.90 ns after the strobe, and each select line then passed two gates (a NAND or NOR, then inv_2), which added up to 0.7 ns. Standard-Vt output buffers in the comparator gave 1.505 ns and were not kept, because they raise the power-down current (whole-converter note 4). The decode now gives each select line and each complement a gate of its own on both latch outputs, for example selp = NOR(pa_b, h_b) and selp_b = NAND(pa, h), so the decision passes one gate and pa low still opens every reference switch. With _1 cells the slowest line was sel0 from nor3_1, and the row read 1.436 ns at ss_cold (the bench's ss_cold deck with _1 cells, run in plain ngspice), which left 0.06 ns of margin. With _2 cells the row reads 1.177, 0.977 and 0.833 ns at ss_cold, tt and ff_hot, against 1.557, 1.228 and 1.066 ns with the old decode, and the decision at 1 mV takes 1.323, 1.046 and 0.882 ns (`signoff sim signoff/adc.toml comparator --corner ss_cold,tt,ff_hot --samples 0`). The thresholds did not move. The wider decode row adds 218 um2 (0.5 %) to stage_full. Its load on pa and pa_b moves the clkgen figures by at most 0.03 ns, to a non-overlap of 1.648 to 4.690 ns and a gap of at least 0.749 ns (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`). The offset sigma over ten samples at tt stays at 7.52 and 6.92 mV (`--corner tt --samples 10`), and the power-down current at ff_hot at 1.712 uA (`signoff sim signoff/adc.toml powerdown --corner ff_hot --samples 0`). The residue of the extracted stage_full reads 1.926 mV at ff_hot and 1.360 mV at tt, against 1.931 and 1.331 mV with the old decode (`signoff sim signoff/adc.toml residue --corner ff_hot --samples 0`, and the same at tt). The rise at tt is on the input at -490 mV alone and is already 0.025 mV at 40 ns into the amplification. In that run the reference switches close 0.26 to 0.73 ns after ph2 instead of 1.29 to 1.76 ns. The cause of the rise is not isolated yet. The third attempt moved the decode row from the foot of stage_full to the row under the reference switches, with the comparators directly below it (layout note 5). The select lines fell from 42 to 58 fF to 20 to 29 fF, and the latch outputs stayed at 22 to 30 fF (the extracted netlists of the comparator runs). On the drawn stage_full (note 14) the decision at 10 mV now takes 2.140, 2.740 and 1.829 ns at tt, ss_cold and ff_hot, against 2.490, 3.565 and 2.045 ns with the decode at the foot (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0`), and 2.740 ns at ss with low passives, as at ss_cold (`signoff sim signoff/crossings.toml comparator --corner ss_passives_low --samples 0`). The row stays open, because most of the time is spent in the comparators. At ss_cold and 10 mV the first latch output switches 1.56 to 1.78 ns after the strobe, its complement 0.40 to 0.47 ns later (up to 2.255 ns, against 2.555 ns before the move), and the last select line 0.36 to 0.51 ns after the complement (0.46 to 1.01 ns before the move). Even a decode of no delay would leave 0.75 ns too much. The latch outputs and the comparators' inner nodes carry 6 to 30 fF of wiring each, because both comparators are spread along two rows of the channel router. A compact drawing of the comparators, and perhaps a stronger latch, must come next. Neither was tried here.
-12. The comparator thresholds move 20 to 23 mV with the corner without mismatch (the low threshold sits at -105 mV at ss_cold and -148 mV at ff, 1.71 V, 85 C), inside the 125 mV of redundancy. After a 250 mV step the next decision at ff, 1.71 V, 85 C flipped 12 mV or more below the steady threshold, because the tail nodes float during reset and remember the step. The comparator bench leads each ramp with ten strobes 5 mV apart.
+12. The comparator thresholds move 20 to 23 mV with the corner without mismatch (the low threshold sits at -105 mV at ss_cold and -148 mV at ff, 1.71 V, 85 C), inside the 125 mV of redundancy. After a 250 mV step the next decision at ff, 1.71 V, 85 C flipped 12 mV or more below the steady threshold, because the tail nodes float during reset and remember the step. The comparator bench leads each ramp with two strobes 5 mV apart (note 17).
 13. The bias lines settle in 205 to 234 ns over the corners and crossings with the preset held from the start. A preset edge 100 to 200 ns after EN kicks them and stretches tt settling to 238 to 316 ns, which the wake row covers.
 14. The comparator bench copied stage one's comparators and decode and loaded the latch outputs and select lines with capacitors typed in from one extraction, which left out the comparators' inner wiring (4 to 26 fF) and would go stale with any layout change. It now instantiates stage_full, which signoff replaces with the extracted netlist, with the OTA bias lines off and the preset held, so that the top plates, outputs and CMFB nodes sit at vcm. Because ps_b strobes the comparators and also drives the PMOS of the sample switches, pa must stay low while ps_b is low. In the overdrive steps pa rises with the strobe, and the decision is read at the last crossing of each select line within the window. The latch outputs hold the last decision through reset, so the lines that follow it move once at the pa edge (0.35 to 0.8 ns after the strobe at tt) and again when the latch flips, while the others move only with the latch. At every measured strobe both lines of each pair crossed after the first latch output, and the deck reports an error otherwise. Through the bench's former 50 ohm the charge of the reference switches closing at the pa edge moved vcm by 6 mV and vrefp by 9 mV 0.6 to 0.8 ns after the strobe, inside the decision, so the references now come straight from their sources and the threshold ramps keep pa low, as in operation. With the decode at the foot (layout of commit 336d1d3) the decision at 10 mV took 2.490, 3.565 and 2.045 ns at tt, ss_cold and ff_hot, and the later latch output alone 1.922, 2.555 and 1.652 ns (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0`), against 1.545, 2.163 and 1.263 ns for the whole decision with the typed capacitors. The clkgen bench likewise replaced its copies by two stage_full and four stage_scaled instances (the schematic that the whole-macro decks include), with inputs and outputs at vcm and the OTA bias lines off. Its rows stay met, with a non-overlap of 2.115 to 3.523, 3.019 to 4.795 and 1.659 to 2.871 ns and a gap of 0.933, 1.193 and 0.760 ns at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot --samples 0`), against 2.132 to 3.555, 3.013 to 4.829 and 1.694 to 2.928 ns and 0.925, 1.193 and 0.764 ns before. Each comparator run now takes about 10 CPU minutes instead of 2.
 15. On the drawn stage_full the high comparator's threshold sits 42 to 45 mV below +125 mV at the three corners (-44.6 mV at tt), where the schematic comparators gave a few millivolts. The extraction couples ps_b 2.13 fF to that comparator's integration node pn and 0.90 fF to pp. The same deck at tt with the pn coupling set to 0.90 fF in the extracted netlist moved the threshold from between 80 and 84 mV to between 120 and 124 mV (plain ngspice, 4 mV steps), so the ps_b edge on unequal wiring is the cause. After the move of the decode (note 11) the couplings are 2.58 and 0.68 fF, and the offsets of the high and low comparators are -35.6 and +24.9 mV at tt, -37.4 and +31.4 mV at ss_cold and -31.1 and +24.1 mV at ff_hot. The move thus took the largest offset from 44.6 to 37.4 mV but the low comparator's from -8.6, +5.1 and -16.9 mV to the values above, whose cause in the wiring is not isolated. Both stay inside the 125 mV of redundancy but take up to 30 % of it. The offset rows take the sigma over mismatch samples and do not see a systematic offset. The fix is the compact, symmetric comparator drawing of note 11, which is not done yet. Over the ten mismatch samples at tt the offsets of the moved layout spread with a standard deviation of 8.65 mV (high) and 10.01 mV (low) about means of -36.6 and +23.7 mV, against sigmas of 7.53 and 6.93 mV with the schematic comparators (`signoff sim signoff/adc.toml comparator --corner tt --samples 10`).
 16. The drawn comparators also remember earlier decisions. With the thresholds from the ramps, the low comparator at tt read an input 1 mV above its threshold as low right after a high decision, and the decision 1 mV below it then did not flip. Sequences with two strobes at each 1 mV level failed in the same way on both comparators (plain ngspice of the tt deck). The deck leaves t_decide1 out when a measured decision does not flip, so the 1 mV row reads no value at tt, ss_cold and ff_hot (the runs of note 11) until the comparators are redrawn. Its cause is not isolated yet.
+17. The first decision after a jump of 190 mV, or after the operating point, is off by more than a millivolt, and the later ones are not. On the drawn stage_full at tt the high comparator read an input 1 mV below its flip level (89.5 mV) as high on the first strobe after a jump up from -99 mV, then read 0.75, 0.5 and 0.25 mV below it as low and flipped at 89.5 mV, as it did after a lead-in of 5 mV steps. After a jump down of 190 mV the low comparator flipped at its usual -100.0 mV (plain ngspice of the tt deck, 61 strobes). The threshold search therefore no longer needs two long passes with ten lead-in strobes each. The comparator bench reads each threshold with three rising ramps of 10, 1 and 0.25 mV per strobe (82 strobes in all, against 204), leads each ramp with two strobes of 5 mV, and counts a flip of its 0.25 mV ramp only after two strobes of that ramp, on the former 0.25 mV grid, so each threshold is read at the same level and after the same recent history as before. At ff_hot the low comparator's 0.25 mV threshold lay up to 0.25 mV above the bracket of its 1 mV ramp, so the last ramp reaches 1 mV above the level where the 1 mV ramp flipped. The ramps use a 2 ns step ceiling, which gave the same decisions as 0.5 ns with 37 % fewer time points. Thresholds, offset sigmas and decision times equal those of the former bench at tt, ss_cold, ff_hot and over the ten samples at tt, the decision times within 1 ps (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0` and `--corner tt --samples 10` on commits 9baf254 and 82d182b). A second draw (`--samples 10 --seed 7`, commit 82d182b) put the offsets at -52.9 to -17.1 mV (high) and +18.9 to +36.4 mV (low), inside the first ramp's spans of -85 to +15 mV and -25 to +75 mV. A threshold outside a ramp stops the bench with an error. Each flip time is now cleared before its measure, because a failed measure keeps its old value, and in the former bench a missing flip in the fine pass would have reused the coarse pass's flip time. The memory's depth was measured at tt only.
 
 ## Layout of stage_full
 
@@ -62,7 +63,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 4. The power-down current at ff_hot and 85 C read 4.36 uA against 5 uA, too close to the limit once the logic's gates add about 0.4 uA. The power-down bench was given one zero-volt source for each block's supplies and references, and the table by block (`signoff sim signoff/adc.toml powerdown --corner ff_hot`, commit 8b1251d) showed 0.257 uA in each of the fifteen comparators and 0.50 uA in clkgen. Each comparator's clock (its stage's ps_b) stays high in power-down, so the latch sits in its evaluate state and five standard-Vt PMOS of W 1 to 2 um and L 0.15 um sit off across the supply, 44 to 79 nA each at ff and 85 C. The four reset PMOS and the two output-buffer PMOS are now hvt, which cuts one comparator to 82 nA in the same operating point and the whole macro to 1.73 uA at ff_hot (commit 57e3b3e, `doc/records.md`). The reset PMOS have 45 ns to precharge, so their drive costs nothing, and the buffers add little to the decision time (comparator bench).
 5. A plain ngspice run of a signoff deck, without signoff's start-up file, reported a fatal parameter check in the bias cell at tt. The start-up file sets `ngbehavior=hsa`, which changes how the kit's model cards are read, and with it the same deck runs clean. The modelcheck bench therefore runs through signoff's own model header and sets the same start-up options less `ng_nomodcheck`.
 6. The stage-one residue error across the mismatch run spread from 0.48 to 1.43 mV (mean plus three sigma 1.99 mV, seed 1 at tt). A fit of each sample's sixteen errors to offset, gain and decision step showed the spread was mostly offset, with a sigma of 0.38 mV. Runs that kept the mismatch of one group of devices at a time put 0.58 mV of sample 1's 0.72 mV offset in sw_reset and 0.15 mV in ota_full, and with only sw_reset's PMOS freed of mismatch the offset fell to 0.01 mV, the OTA's share with it. The PMOS threshold mismatch changed the channel charge that each side's auto-zero switch dumps on its top plate. stage_full's auto-zero switches are now a lone nfet_01v8_lvt of W 12 um (1.27 kohm at 0.9 V at ss_cold). Offsets stay within 0.085 mV and the mean plus three sigma is 0.84 mV at seed 1 and 0.91 mV at seed 7 on the schematic. W 6 cut the ss_cold auto-zero phase margin to 49.8 deg, and W 12 gives 69.4 deg. The shared sw_reset leaf stays a transmission gate, because an NMOS-only switch in ota_scaled's stages moved their output common mode more than the loop bench allows.
-7. The phases of one mismatch sample started a cycle late, and the residue bench found fifteen amplifications where sixteen were due. A rerun of that sample with clkgen's nodes saved showed the second wake flop's output falling at a falling edge of gclk and rising again a cycle later, which lengthened the preset to four cycles. The same sample with a 0.1 ns step, or with Gear integration at 0.5 ns, runs clean, so the fault is the trapezoidal rule ringing on a floating node of the flop, not the circuit. The fixture sets `method=gear`, which costs about 25 % more CPU time in the whole-macro runs.
+7. The phases of one mismatch sample started a cycle late, and the residue bench found fifteen amplifications where sixteen were due. A rerun of that sample with clkgen's nodes saved showed the second wake flop's output falling at a falling edge of gclk and rising again a cycle later, which lengthened the preset to four cycles. The same sample with a 0.1 ns step, or with Gear integration at 0.5 ns, runs clean. The fault is numerical. The clkgen bench at ff_hot with trapezoidal steps of up to 0.5 ns (a copy of the bench with `tran 0.5n 760n` and the flop's inner nodes written out, commit 9baf254) shows it in xwake2, which takes its 1 into the master while gclk is low and loses it at the next rising edge, so the preset never ends. In the master's pull-up feedback, the node between the PMOS clocked by CLK_N and the PMOS driven by the master's output floats once the master holds a 1. The kit cells carry no junction areas in the whole-macro runs (note 12), so this node and the master node have only a few gate and overlap capacitances each. At a 0.1 ns ceiling the floating node is left at 1.82 V after the write and kicks the master node by 0.06 V at the rising edge. With steps of 0.13 to 0.3 ns across the edges the trapezoidal rule rings and leaves it at 1.18 V, and the charge that it then shares onto the master node flips the latch before the clocked pull-down turns on. D is stable for a full cycle at both edges and gclk rises in 0.2 ns, so there is neither a hold race nor a weak clock, and clkgen is unchanged. ngspice's step control does not see these nodes, because their whole charge is below its charge tolerance (chgtol, 1e-14 C). A chgtol of 1e-16, Gear integration or a 0.1 ns ceiling each keep the flop's state. The fixture keeps Gear at a 0.5 ns ceiling, because no cheaper method leaves the residue where it is. Residue at tt, commit 0940b14, with only the fixture's option line and the step ceiling changed (`signoff sim` of copies of the residue deck): Gear reads 1.238 mV at 0.5 ns and 1.239 mV at 0.25 ns, so it has converged, but 1.393 mV at 1 ns. The trapezoidal rule damped by `xmu=0.45` reads 1.245 mV at 0.5 ns, 1.281 mV at 0.1 ns and 1.259 to 1.260 mV with the step held to 0.1 ns across each clock edge by breakpoint sources, so its figure does not settle as the step shrinks. At 0.5 ns it also lost the enable in the synchroniser, the same kit cell, in samples 3 and 8 of the ten mismatch samples (the preset started one and three cycles late, and the residue bench found 15 and 13 amplifications), and it moved samples 7 and 9 by 0.042 and 0.058 mV. A chgtol of 1e-16 makes every small node of the extracted stage_full limit the step too, and ran longer than Gear. Gear with `maxord=3` takes the same steps as order 2, and `trtol=14` moves the residue to 1.297 mV. The wake and residue benches now print the preset length in CLK cycles, and the rows wake_preset, residue_preset and residue_preset_mismatch hold it at three.
 8. The extracted stage_full adds 0.6 to 0.9 mV to the residue error (1.33 mV at tt and 1.93 mV at ff_hot against 0.64 and 1.03 mV on the schematic). A fit of the sixteen errors at ff_hot gives an offset of 0.38 mV and a gain error of -0.33 %. The 81 fF of wiring on each top plate and the 0.4 fF across the auto-zero switch move the Cs/Cf ratio, but that is not what sets the worst error. It falls on the first input, at the full-scale negative output (-0.48 V ideal, D = -1), where the input less D Vref is only 10 mV and a ratio error cancels. The residue bench at ff_hot with 0.85 fF added from each top plate to its Cs bottom plate in the extracted netlist moved the gain error from -0.33 to -0.27 % and left the worst error at 1.918 mV. The offset and the loop gain of ota_full set the worst error (note 9).
 9. Within each decision region the residue error at ff_hot falls linearly with the ideal output, at -0.25 to -0.37 %. This is the finite loop gain of ota_full in its amplifying MDAC, 517 at 10 kHz in the loop bench at ff_hot (`signoff sim signoff/adc.toml loop --corner ff_hot --samples 0`, dm_full_amplify.txt), so 1/(A beta) alone is about 0.2 %. A plain ngspice dc sweep of ota_full with the bias cell and an ideal common-mode servo, its differential output held from -0.52 to +0.52 V at ff_hot and code 4, showed the gain falling from 65.6 dB at zero to 55.6 dB at 0.48 V. At the 0.66 V output low the NMOS cascode had 117 mV of vds against a vdsat of 92 mV and a gds of 168 uS (18 uS on the other side), while the input pair below it kept 116 mV above its vdsat. A vbcn 50 mV lower gave the cascode room but took it from the input pair, and the error at 0.48 V grew. Longer cascodes raise gm ro with little change of the input-pair drain, but only with more gate area: at the same W L the error at 0.48 V moved by 3 % at most. L = 1 um at W = 100 and 200 um cut it by 12 and 17 %, and the added gate load on the input-pair drains cut the auto-zero phase margin of ota_full at ss_cold from 69.4 deg to 61.1 and 50.9 deg in the loop bench. The NMOS cascodes are now W = 100 um at L = 0.75 um (nearly the same 12 % less dc error, 65.4 deg at code 4 and 63.2 deg at code 7 at ss_cold). Their gates slowed vbcn after EN to 246 to 254 ns in the bias bench (`signoff sim signoff/adc.toml bias --corner tt,ss_cold,ff_hot --samples 0`), over the 250 ns line, so the vbcn diode and its mirror leg were doubled to 30 uA (15 uA more from VDDA) at the same vbcn (within 1.3 mV). The bias lines then settle in 182 to 208 ns, the worst line being vbcp at ss_cold. On the extracted stage_full (`signoff sim signoff/adc.toml residue --corner CORNER --samples 0`) the residue error fell from 1.931 to 1.759 mV at ff_hot (gain error -0.332 to -0.298 %, offset 0.38 mV unchanged), from 1.331 to 1.231 mV at tt and from 1.284 to 1.177 mV at ss_cold, and the loop gain at ff_hot rose from 517 to 634. The same deck at ff_hot with trim_code set to 7, run before the vbcn change, read 1.819 mV. That leaves 0.24 mV of margin at ff_hot, short of the 0.4 mV aimed at. Further loop gain from the cascodes costs auto-zero phase margin at ss_cold, and the 0.38 mV offset, whose source is not measured yet, is the other part of the worst error.
 10. The 0.36 mV residue offset comes from the drawn stage_full, and about half of it from the auto-zero clock. At tt the residue bench gives an offset of -0.002 mV and an error of 0.53 mV with the schematic stage_full, against 0.355 mV and 1.207 mV with the extracted one (`signoff sim signoff/adc.toml residue --corner tt --samples 0`, with and without `--schematic`, commit c1a5bf0). In the first channel of the cell the top-plate tracks overlap across the axis, because the input pair is interdigitated, so xp takes the level next to the lower tracks (pse, vssa and the tail) and xn the level above it. The extraction couples pse 0.766 fF to xp and 0.724 fF to xn, and the tail 4.15 and 3.71 fF. Plain ngspice of the same tt deck with the pse coupling of xp set to that of xn moved the offset to 0.184 mV and the error to 1.037 mV, while setting xp's couplings to the tail, vssa and the pair drains to xn's left the offset at 0.346 mV. The clocks ps, ps_b, pa and pa_b also couple unevenly to the two outputs and the CMFB nodes (ps 1.57 fF to voutp against 0.43 fF to voutn), and their share of the rest was not measured. A wire plan whose P and N halves are mirror images, with a static net between each top plate and the clock tracks, is the fix, and it is not drawn yet.
