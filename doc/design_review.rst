@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Faults go on short rows. The wake run ends at 2.4 us. Each bench's CPU time is recorded.
      - CPU time table in ``doc/cpu_time.md``.
-     - open: the CI run of 78fb801 takes 118 minutes on 8 cores, its runs about 815 minutes, so about 400 minutes on two cores; the comparator bench on the drawn stage_full takes 195 of them, the whole-macro runs 20 to 30 % more than before for a cause not measured, and a larger step ceiling would save at most a tenth (``doc/cpu_time.md``)
+     - open: the CI run of 0a86dd0 takes 39.7 minutes on 8 cores and its ngspice runs 330 run-minutes, so about 165 minutes on two cores; the faults run on the loop and LVS only (``doc/cpu_time.md``)
    * - 7
      - Cs to Cf mismatch was argued from the older MIM coefficient of 2.8 % over the root of the area.
      - rejected in part
@@ -150,13 +150,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - A CPU budget by bench: at most 480 run-minutes and 70 minutes on 8 cores before the model, no run over 55. A cut that only changes how a bench simulates leaves every figure where it was, shown before and after on one tree. A new integration method or step ceiling is qualified on wake at every corner, both CMFB starts and EN across the setup window, and on the ten residue samples, with the preset length printed and checked.
      - A timed fresh-clone CI run; before-and-after tables in ``doc/cpu_time.md``.
-     - CISTATUS23
+     - met on the development machine: the CI run of commit 0a86dd0 took 39.7 minutes, its ngspice runs 330 run-minutes, the longest run (ramp at ss_cold) 36.7 minutes. The comparator bench takes 0.46 of its former CPU time with every figure unchanged, and stage_full's configuration runs beside adc.toml. Gear stays (row 26), so the whole-macro runs did not get cheaper, and on a machine like the one of the 78fb801 run the tree would take about 95 to 100 minutes, an estimate from the ratios in ``doc/cpu_time.md``
    * - 24
      - ``signoff/stage_full.toml`` listed clkgen, bias and the other leaves without a layout, so signoff judged its residue row as a schematic run and the configuration stayed open although stage_full was extracted.
      - serious
      - Its library lists stage_full alone, with the leaves that LVS needs in its schematic. Its residue testbench takes clkgen, bias and stage_scaled's leaves from their netlists.
      - ``signoff/stage_full.toml`` ends in SIGNOFF PASS.
-     - CISTATUS24
+     - met: ``signoff/stage_full.toml`` ends in SIGNOFF PASS in the CI run of commit 0a86dd0, residue 1.297, 1.206 and 1.876 mV at tt, ss_cold and ff_hot. The testbench's kit cells are extracted from the kit's layout there, which lengthens clkgen's non-overlap against the whole-macro runs and raises the residue by 0.05 to 0.06 mV (design notes, whole converter, note 12)
    * - 25
      - The drawn comparators remember earlier decisions by more than 1 mV, and by 12 mV or more after a 250 mV step at ff, 1.71 V and 85 C, because their tail nodes float in reset. The 1 mV decision row has no figure, the threshold bench must strobe slowly, and a bisection would be fooled by one wrong branch.
      - serious
@@ -168,13 +168,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - The cause is removed in the circuit or the rule damped, and the change is qualified as in row 23.
      - Preset length printed and checked in the wake and residue benches.
-     - CISTATUS26
+     - open: the preset length is printed by the wake and residue benches and held at three cycles by the rows wake_preset, residue_preset and residue_preset_mismatch. The lost state is numerical: a kit flop's master node and its pull-up feedback node carry no junction capacitance in the kit's SPICE, so their charge is below ngspice's charge tolerance and the trapezoidal rule rings across the clock edge (design notes, whole converter, note 7). The damped trapezoidal rule at 0.5 ns lost the enable in two of ten mismatch samples, and with the step held across the clock edges it moved the residue by up to 0.047 mV, so Gear at 0.5 ns stays and the 25 % is not saved.
    * - A
      - Change of the first cut: with the comparators strobed on the early phase, stage two's comparators kicked stage one's held output by several millivolts, and the first residue run read 12 mV.
      - reviewed change
      - Each stage's comparators strobe on its late sampling phase, after the top plates opened on the early one. The residue counts 0.2 ns before the next stage's early phase falls.
      - ``residue`` and ``residue_mismatch`` rows.
-     - met: residue 1.24, 1.14 and 1.83 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.58 mV worst of ten mismatch samples (CI run of 78fb801)
+     - met: residue 1.24, 1.14 and 1.83 mV at tt, ss_cold and ff_hot with stage_full extracted, 1.58 mV worst of ten mismatch samples (CI runs of 78fb801 and 0a86dd0)
    * - B
      - Change of the first cut: the CM loop closed inside the OTA leaf, so no probe could break it. A stage netlist that fails to join the two new ports leaves the OTA's loads floating.
      - reviewed change

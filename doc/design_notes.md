@@ -63,7 +63,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 4. The power-down current at ff_hot and 85 C read 4.36 uA against 5 uA, too close to the limit once the logic's gates add about 0.4 uA. The power-down bench was given one zero-volt source for each block's supplies and references, and the table by block (`signoff sim signoff/adc.toml powerdown --corner ff_hot`, commit 8b1251d) showed 0.257 uA in each of the fifteen comparators and 0.50 uA in clkgen. Each comparator's clock (its stage's ps_b) stays high in power-down, so the latch sits in its evaluate state and five standard-Vt PMOS of W 1 to 2 um and L 0.15 um sit off across the supply, 44 to 79 nA each at ff and 85 C. The four reset PMOS and the two output-buffer PMOS are now hvt, which cuts one comparator to 82 nA in the same operating point and the whole macro to 1.73 uA at ff_hot (commit 57e3b3e, `doc/records.md`). The reset PMOS have 45 ns to precharge, so their drive costs nothing, and the buffers add little to the decision time (comparator bench).
 5. A plain ngspice run of a signoff deck, without signoff's start-up file, reported a fatal parameter check in the bias cell at tt. The start-up file sets `ngbehavior=hsa`, which changes how the kit's model cards are read, and with it the same deck runs clean. The modelcheck bench therefore runs through signoff's own model header and sets the same start-up options less `ng_nomodcheck`.
 6. The stage-one residue error across the mismatch run spread from 0.48 to 1.43 mV (mean plus three sigma 1.99 mV, seed 1 at tt). A fit of each sample's sixteen errors to offset, gain and decision step showed the spread was mostly offset, with a sigma of 0.38 mV. Runs that kept the mismatch of one group of devices at a time put 0.58 mV of sample 1's 0.72 mV offset in sw_reset and 0.15 mV in ota_full, and with only sw_reset's PMOS freed of mismatch the offset fell to 0.01 mV, the OTA's share with it. The PMOS threshold mismatch changed the channel charge that each side's auto-zero switch dumps on its top plate. stage_full's auto-zero switches are now a lone nfet_01v8_lvt of W 12 um (1.27 kohm at 0.9 V at ss_cold). Offsets stay within 0.085 mV and the mean plus three sigma is 0.84 mV at seed 1 and 0.91 mV at seed 7 on the schematic. W 6 cut the ss_cold auto-zero phase margin to 49.8 deg, and W 12 gives 69.4 deg. The shared sw_reset leaf stays a transmission gate, because an NMOS-only switch in ota_scaled's stages moved their output common mode more than the loop bench allows.
-7. The phases of one mismatch sample started a cycle late, and the residue bench found fifteen amplifications where sixteen were due. A rerun of that sample with clkgen's nodes saved showed the second wake flop's output falling at a falling edge of gclk and rising again a cycle later, which lengthened the preset to four cycles. The same sample with a 0.1 ns step, or with Gear integration at 0.5 ns, runs clean. The fault is numerical. The clkgen bench at ff_hot with trapezoidal steps of up to 0.5 ns (a copy of the bench with `tran 0.5n 760n` and the flop's inner nodes written out, commit 9baf254) shows it in xwake2, which takes its 1 into the master while gclk is low and loses it at the next rising edge, so the preset never ends. In the master's pull-up feedback, the node between the PMOS clocked by CLK_N and the PMOS driven by the master's output floats once the master holds a 1. The kit cells carry no junction areas in the whole-macro runs (note 12), so this node and the master node have only a few gate and overlap capacitances each. At a 0.1 ns ceiling the floating node is left at 1.82 V after the write and kicks the master node by 0.06 V at the rising edge. With steps of 0.13 to 0.3 ns across the edges the trapezoidal rule rings and leaves it at 1.18 V, and the charge that it then shares onto the master node flips the latch before the clocked pull-down turns on. D is stable for a full cycle at both edges and gclk rises in 0.2 ns, so there is neither a hold race nor a weak clock, and clkgen is unchanged. ngspice's step control does not see these nodes, because their whole charge is below its charge tolerance (chgtol, 1e-14 C). A chgtol of 1e-16, Gear integration or a 0.1 ns ceiling each keep the flop's state. The fixture keeps Gear at a 0.5 ns ceiling, because no cheaper method leaves the residue where it is. Residue at tt, commit 0940b14, with only the fixture's option line and the step ceiling changed (`signoff sim` of copies of the residue deck): Gear reads 1.238 mV at 0.5 ns and 1.239 mV at 0.25 ns, so it has converged, but 1.393 mV at 1 ns. The trapezoidal rule damped by `xmu=0.45` reads 1.245 mV at 0.5 ns, 1.281 mV at 0.1 ns and 1.259 to 1.260 mV with the step held to 0.1 ns across each clock edge by breakpoint sources, so its figure does not settle as the step shrinks. At 0.5 ns it also lost the enable in the synchroniser, the same kit cell, in samples 3 and 8 of the ten mismatch samples (the preset started one and three cycles late, and the residue bench found 15 and 13 amplifications), and it moved samples 7 and 9 by 0.042 and 0.058 mV. A chgtol of 1e-16 makes every small node of the extracted stage_full limit the step too, and ran longer than Gear. Gear with `maxord=3` takes the same steps as order 2, and `trtol=14` moves the residue to 1.297 mV. The wake and residue benches now print the preset length in CLK cycles, and the rows wake_preset, residue_preset and residue_preset_mismatch hold it at three.
+7. The phases of one mismatch sample started a cycle late, and the residue bench found fifteen amplifications where sixteen were due. A rerun of that sample with clkgen's nodes saved showed the second wake flop's output falling at a falling edge of gclk and rising again a cycle later, which lengthened the preset to four cycles. The same sample with a 0.1 ns step, or with Gear integration at 0.5 ns, runs clean. The fault is numerical. The clkgen bench at ff_hot with trapezoidal steps of up to 0.5 ns (a copy of the bench with `tran 0.5n 760n` and the flop's inner nodes written out, commit 9baf254) shows it in xwake2, which takes its 1 into the master while gclk is low and loses it at the next rising edge, so the preset never ends. In the master's pull-up feedback, the node between the PMOS clocked by CLK_N and the PMOS driven by the master's output floats once the master holds a 1. The kit cells carry no junction areas in the whole-macro runs (note 12), so this node and the master node have only a few gate and overlap capacitances each. At a 0.1 ns ceiling the floating node is left at 1.82 V after the write and kicks the master node by 0.06 V at the rising edge. With steps of 0.13 to 0.3 ns across the edges the trapezoidal rule rings and leaves it at 1.18 V, and the charge that it then shares onto the master node flips the latch before the clocked pull-down turns on. D is stable for a full cycle at both edges and gclk rises in 0.2 ns, so there is neither a hold race nor a weak clock, and clkgen is unchanged. ngspice's step control does not see these nodes, because their whole charge is below its charge tolerance (chgtol, 1e-14 C). A chgtol of 1e-16, Gear integration or a 0.1 ns ceiling each keep the flop's state. The fixture keeps Gear at a 0.5 ns ceiling, because no cheaper method leaves the residue where it is. Residue at tt, commit 0940b14, with only the fixture's option line and the step ceiling changed (`signoff sim` of copies of the residue deck): Gear reads 1.238 mV at 0.5 ns and 1.239 mV at 0.25 ns, so it has converged, but 1.393 mV at 1 ns. The trapezoidal rule damped by `xmu=0.45` reads 1.245 mV at 0.5 ns, 1.281 mV at 0.1 ns and 1.259 to 1.260 mV with the step held to 0.1 ns across each clock edge by breakpoint sources, so its figure does not settle as the step shrinks. At 0.5 ns it also lost the enable in the synchroniser, the same kit cell, in samples 3 and 8 of the ten mismatch samples (the preset started one and three cycles late, and the residue bench found 15 and 13 amplifications), and it moved samples 7 and 9 by 0.042 and 0.058 mV. A chgtol of 1e-16 makes every small node of the extracted stage_full limit the step too, and ran longer than Gear. Gear with `maxord=3` takes the same steps as order 2, and `trtol=14` moves the residue to 1.297 mV. The wake and residue benches now print the preset length in CLK cycles, and the rows wake_preset, residue_preset and residue_preset_mismatch hold it at three. The length does not show when the preset starts. In the wake bench EN rises inside the synchroniser's setup window, where it may be taken at either edge, so a start one cycle late there is no fault and shows only as a wake time 0.1 us longer. In the residue bench EN rises 50 ns before an edge, and a late start leaves fewer amplifications than the bench needs, which fails the run.
 8. The extracted stage_full adds 0.6 to 0.9 mV to the residue error (1.33 mV at tt and 1.93 mV at ff_hot against 0.64 and 1.03 mV on the schematic). A fit of the sixteen errors at ff_hot gives an offset of 0.38 mV and a gain error of -0.33 %. The 81 fF of wiring on each top plate and the 0.4 fF across the auto-zero switch move the Cs/Cf ratio, but that is not what sets the worst error. It falls on the first input, at the full-scale negative output (-0.48 V ideal, D = -1), where the input less D Vref is only 10 mV and a ratio error cancels. The residue bench at ff_hot with 0.85 fF added from each top plate to its Cs bottom plate in the extracted netlist moved the gain error from -0.33 to -0.27 % and left the worst error at 1.918 mV. The offset and the loop gain of ota_full set the worst error (note 9).
 9. Within each decision region the residue error at ff_hot falls linearly with the ideal output, at -0.25 to -0.37 %. This is the finite loop gain of ota_full in its amplifying MDAC, 517 at 10 kHz in the loop bench at ff_hot (`signoff sim signoff/adc.toml loop --corner ff_hot --samples 0`, dm_full_amplify.txt), so 1/(A beta) alone is about 0.2 %. A plain ngspice dc sweep of ota_full with the bias cell and an ideal common-mode servo, its differential output held from -0.52 to +0.52 V at ff_hot and code 4, showed the gain falling from 65.6 dB at zero to 55.6 dB at 0.48 V. At the 0.66 V output low the NMOS cascode had 117 mV of vds against a vdsat of 92 mV and a gds of 168 uS (18 uS on the other side), while the input pair below it kept 116 mV above its vdsat. A vbcn 50 mV lower gave the cascode room but took it from the input pair, and the error at 0.48 V grew. Longer cascodes raise gm ro with little change of the input-pair drain, but only with more gate area: at the same W L the error at 0.48 V moved by 3 % at most. L = 1 um at W = 100 and 200 um cut it by 12 and 17 %, and the added gate load on the input-pair drains cut the auto-zero phase margin of ota_full at ss_cold from 69.4 deg to 61.1 and 50.9 deg in the loop bench. The NMOS cascodes are now W = 100 um at L = 0.75 um (nearly the same 12 % less dc error, 65.4 deg at code 4 and 63.2 deg at code 7 at ss_cold). Their gates slowed vbcn after EN to 246 to 254 ns in the bias bench (`signoff sim signoff/adc.toml bias --corner tt,ss_cold,ff_hot --samples 0`), over the 250 ns line, so the vbcn diode and its mirror leg were doubled to 30 uA (15 uA more from VDDA) at the same vbcn (within 1.3 mV). The bias lines then settle in 182 to 208 ns, the worst line being vbcp at ss_cold. On the extracted stage_full (`signoff sim signoff/adc.toml residue --corner CORNER --samples 0`) the residue error fell from 1.931 to 1.759 mV at ff_hot (gain error -0.332 to -0.298 %, offset 0.38 mV unchanged), from 1.331 to 1.231 mV at tt and from 1.284 to 1.177 mV at ss_cold, and the loop gain at ff_hot rose from 517 to 634. The same deck at ff_hot with trim_code set to 7, run before the vbcn change, read 1.819 mV. That leaves 0.24 mV of margin at ff_hot, short of the 0.4 mV aimed at. Further loop gain from the cascodes costs auto-zero phase margin at ss_cold, and the 0.38 mV offset, whose source is not measured yet, is the other part of the worst error.
 10. The 0.36 mV residue offset comes from the drawn stage_full, and about half of it from the auto-zero clock. At tt the residue bench gives an offset of -0.002 mV and an error of 0.53 mV with the schematic stage_full, against 0.355 mV and 1.207 mV with the extracted one (`signoff sim signoff/adc.toml residue --corner tt --samples 0`, with and without `--schematic`, commit c1a5bf0). In the first channel of the cell the top-plate tracks overlap across the axis, because the input pair is interdigitated, so xp takes the level next to the lower tracks (pse, vssa and the tail) and xn the level above it. The extraction couples pse 0.766 fF to xp and 0.724 fF to xn, and the tail 4.15 and 3.71 fF. Plain ngspice of the same tt deck with the pse coupling of xp set to that of xn moved the offset to 0.184 mV and the error to 1.037 mV, while setting xp's couplings to the tail, vssa and the pair drains to xn's left the offset at 0.346 mV. The clocks ps, ps_b, pa and pa_b also couple unevenly to the two outputs and the CMFB nodes (ps 1.57 fF to voutp against 0.43 fF to voutn), and their share of the rest was not measured. A wire plan whose P and N halves are mirror images, with a static net between each top plate and the clock tracks, is the fix, and it is not drawn yet.
