@@ -46,6 +46,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 15. On the drawn stage_full the high comparator's threshold sits 42 to 45 mV below +125 mV at the three corners (-44.6 mV at tt), where the schematic comparators gave a few millivolts. The extraction couples ps_b 2.13 fF to that comparator's integration node pn and 0.90 fF to pp. The same deck at tt with the pn coupling set to 0.90 fF in the extracted netlist moved the threshold from between 80 and 84 mV to between 120 and 124 mV (plain ngspice, 4 mV steps), so the ps_b edge on unequal wiring is the cause. After the move of the decode (note 11) the couplings are 2.58 and 0.68 fF, and the offsets of the high and low comparators are -35.6 and +24.9 mV at tt, -37.4 and +31.4 mV at ss_cold and -31.1 and +24.1 mV at ff_hot. The move thus took the largest offset from 44.6 to 37.4 mV but the low comparator's from -8.6, +5.1 and -16.9 mV to the values above, whose cause in the wiring is not isolated. Both stay inside the 125 mV of redundancy but take up to 30 % of it. The offset rows take the sigma over mismatch samples and do not see a systematic offset. The fix is the compact, symmetric comparator drawing of note 11, which is not done yet. Over the ten mismatch samples at tt the offsets of the moved layout spread with a standard deviation of 8.65 mV (high) and 10.01 mV (low) about means of -36.6 and +23.7 mV, against sigmas of 7.53 and 6.93 mV with the schematic comparators (`signoff sim signoff/adc.toml comparator --corner tt --samples 10`).
 16. The drawn comparators also remember earlier decisions. With the thresholds from the ramps, the low comparator at tt read an input 1 mV above its threshold as low right after a high decision, and the decision 1 mV below it then did not flip. Sequences with two strobes at each 1 mV level failed in the same way on both comparators (plain ngspice of the tt deck). The deck leaves t_decide1 out when a measured decision does not flip, so the 1 mV row reads no value at tt, ss_cold and ff_hot (the runs of note 11) until the comparators are redrawn. Its cause is not isolated yet.
 17. The first decision after a jump of 190 mV, or after the operating point, is off by more than a millivolt, and the later ones are not. On the drawn stage_full at tt the high comparator read an input 1 mV below its flip level (89.5 mV) as high on the first strobe after a jump up from -99 mV, then read 0.75, 0.5 and 0.25 mV below it as low and flipped at 89.5 mV, as it did after a lead-in of 5 mV steps. After a jump down of 190 mV the low comparator flipped at its usual -100.0 mV (plain ngspice of the tt deck, 61 strobes). The threshold search therefore no longer needs two long passes with ten lead-in strobes each. The comparator bench reads each threshold with three rising ramps of 10, 1 and 0.25 mV per strobe (82 strobes in all, against 204), leads each ramp with two strobes of 5 mV, and counts a flip of its 0.25 mV ramp only after two strobes of that ramp, on the former 0.25 mV grid, so each threshold is read at the same level and after the same recent history as before. At ff_hot the low comparator's 0.25 mV threshold lay up to 0.25 mV above the bracket of its 1 mV ramp, so the last ramp reaches 1 mV above the level where the 1 mV ramp flipped. The ramps use a 2 ns step ceiling, which gave the same decisions as 0.5 ns with 37 % fewer time points. Thresholds, offset sigmas and decision times equal those of the former bench at tt, ss_cold, ff_hot and over the ten samples at tt, the decision times within 1 ps (`signoff sim signoff/adc.toml comparator --corner tt,ss_cold,ff_hot --samples 0` and `--corner tt --samples 10` on commits 9baf254 and 82d182b). A second draw (`--samples 10 --seed 7`, commit 82d182b) put the offsets at -52.9 to -17.1 mV (high) and +18.9 to +36.4 mV (low), inside the first ramp's spans of -85 to +15 mV and -25 to +75 mV. A threshold outside a ramp stops the bench with an error. Each flip time is now cleared before its measure, because a failed measure keeps its old value, and in the former bench a missing flip in the fine pass would have reused the coarse pass's flip time. The memory's depth was measured at tt only.
+18. The clkgen rows hold only on kit cells without junctions. The clkgen bench run with its kit cells extracted from the kit's layout, as stage_full's own residue testbench has them (note 12 of the whole converter), reads a non-overlap of 2.855 to 4.562 ns at tt, 3.924 to 6.189 ns at ss_cold and 2.258 to 3.744 ns at ff_hot, with gaps of 1.163, 1.594 and 0.939 ns and a three-cycle preset at each corner. The run was `signoff sim` of the clkgen deck with the netlists of clkgen and stage_scaled's leaves included, through a scratch configuration of kind analog that lists stage_full alone (commit 5c8f01c). The whole-macro configuration reads 2.103 to 3.538, 3.019 to 4.801 and 1.682 to 2.906 ns for the same bench. The longest non-overlap at ss_cold thus exceeds the 5 ns maximum by 1.19 ns once the cells carry their junctions and wiring, and the whole-macro rows do not see it. The delay chains must get shorter, and the whole-macro runs must simulate clkgen's kit cells extracted, before the clock rows can count as met on the drawn cells. Neither is done yet.
 
 ## Layout of stage_full
 
