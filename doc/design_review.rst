@@ -114,7 +114,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Non-overlap 1.5 to 5 ns and an early-to-late gap of at least 0.6 ns at every corner and crossing.
      - ``clkgen`` bench and its rows at every corner; the recorded crossings run.
-     - met at the corners: non-overlap 1.694 to 4.829 ns and gap at least 0.764 ns with stage_full's extracted clock wiring; 1.632 ns and 0.723 ns at the thinnest crossing (ff, 1.89 V, -40 C) in the crossings run of commit d87e5bf (``doc/crossings.md``)
+     - met at the corners: non-overlap 1.694 to 4.829 ns and gap at least 0.764 ns with stage_full's extracted clock wiring; 1.594 ns and 0.722 ns at the thinnest crossing (ff, 1.89 V, -40 C) in the crossings run of commit 9d812b3 (``doc/crossings.md``); with clkgen's kit cells extracted from the kit's layout the longest non-overlap at ss_cold reads 6.189 ns, so the row is open on the drawn cells (design notes, comparator note 18)
    * - 18
      - The trim steps upward and must test code 0 to be able to write 1, but the block runs covered codes 1 to 7 only.
      - serious

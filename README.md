@@ -46,7 +46,7 @@ Every figure below was made by the CI run of commit 0a86dd0 on 2026-12-22 (`bash
 
 The comparators run with their own extracted wiring, and the drawn ones are slower than the schematic and remember earlier decisions by more than 1 mV, so a 1 mV step from the measured threshold does not flip them and that row has no figure (design notes, comparator notes 14 to 16). The memory lasts about one decision, so the threshold bench reads each threshold with three short rising ramps of 10, 1 and 0.25 mV (comparator note 17). The ten mismatch samples of the residue spread from 1.141 to 1.581 mV (mean 1.317 mV, sigma 0.143 mV, mean plus three sigma 1.75 mV), against the 1.4 mV that the mismatch-margin row of `signoff/pending` asks for. A second draw of ten samples (seed 7, outside CI) reached 2.084 mV in one sample, over the 2 mV limit. Mismatch moves stage one's output common mode by tens of millivolts (894 to 959 mV over the ten samples of the CI run of f248e5a), and the residue's gain error grows steeply above 0.9 V of common mode (design notes, OTAs, note 12); which devices carry the spread is not traced yet.
 
-The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. stage_full's own configuration lists the drawn cell alone, and its residue testbench takes clkgen, bias and stage_scaled from their netlists. signoff then extracts the kit cells of that testbench from the kit's layout, while the whole-macro runs take clkgen's kit cells from the kit's SPICE netlists, which have no junction areas and no wiring. The clock phases are slower there, and the residue error reads 0.05 to 0.06 mV higher than in the whole-macro row at every corner (design notes, whole converter, note 12). The whole-macro rows are still to be run with extracted kit cells, which `signoff/pending` lists. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
+The convert run fits an aperture delay of 0.9 ns and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all, and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. The power row leaves out the logic, which draws no current in d_cosim. stage_full's own configuration lists the drawn cell alone, and its residue testbench takes clkgen, bias and stage_scaled from their netlists. signoff then extracts the kit cells of that testbench from the kit's layout, while the whole-macro runs take clkgen's kit cells from the kit's SPICE netlists, which have no junction areas and no wiring. The clock phases are slower there, and the residue error reads 0.05 to 0.06 mV higher than in the whole-macro row at every corner (design notes, whole converter, note 12). The whole-macro rows are still to be run with extracted kit cells. The clkgen bench with its kit cells extracted reads a longest non-overlap of 6.189 ns at ss_cold, over the 5 ns maximum that the whole-macro row meets at 4.801 ns (design notes, comparator note 18), and `signoff/pending` lists both. Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
 
 The layout of stage_full (136 x 296 um, 40,311 um2) is drawn by `layout/stage_full.tcl`. The eight 200 fF units of Cs and Cf sit in one row inside a ring of dummies, each side a common-centroid Cs Cf Cf Cs group, the N side mirroring the P side. The OTA input pair is interdigitated between dummies, and the switch sets, the OTA and the CMFB rows are mirror images about one axis. The decode row sits between the reference switches and the two comparator rows, so that the select lines and latch outputs cross one row each.
 
