@@ -91,6 +91,11 @@ check: test
 en-pulse: views
 	signoff sim signoff/records.toml en_pulse --out $(BUILD)/records/en_pulse
 
+# production trim: the model bench at 27 C and 1.80 V for each process, written to trim/codes.spice
+.PHONY: trim
+trim: views
+	$(PYTHON) trim/trim.py
+
 # residue and loop at trim codes 1 to 7 at every corner, recorded in doc/trim_sweep.md
 .PHONY: trim-sweep
 trim-sweep: views
