@@ -18,7 +18,7 @@ XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile xschem/xschemr
 
 all: views typical
 
-views: netlists cosim split layout
+views: netlists cosim model split layout
 
 # the power-down bench draws each block's current through its own source
 split: $(BUILD)/powerdown/adc_top_split.spice
@@ -35,6 +35,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 include rtl/build.mk
+include model/build.mk
 
 # the typical conversion, printed but not signed off
 typical: views

@@ -6,8 +6,14 @@ module reset_tb;
   localparam int  CYCLES = 24;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b1;
-  logic        preset = 1'b0;
+  logic        en = 1'bx;
+  logic        ph1;
+  logic        ph1e;
+  logic        ph2;
+  logic        ph2e;
+  logic        preset;
+  logic        ensync;
+  logic        logic_clk;
   logic [11:0] stages;
   logic [2:0]  flash;
   logic [7:0]  d;
@@ -18,9 +24,21 @@ module reset_tb;
   integer      unknown = 0;
   integer      checks = 0;
 
+  clkgen_model clocks (
+      .clk       (clk),
+      .en        (en),
+      .ph1       (ph1),
+      .ph1e      (ph1e),
+      .ph2       (ph2),
+      .ph2e      (ph2e),
+      .preset    (preset),
+      .ensync    (ensync),
+      .logic_clk (logic_clk)
+  );
+
   adc_logic dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
+      .clk    (logic_clk),
+      .rst_n  (ensync),
       .preset (preset),
       .s1_h   (stages[0]),
       .s1_l   (stages[1]),
@@ -45,7 +63,7 @@ module reset_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // comparator bits change a little before each clock edge, as on the transistors
+  // comparator bits change a little before each clock edge, the hardest case for a reset
   initial begin
     stages = $random(seed);
     flash = $random(seed);
@@ -57,12 +75,12 @@ module reset_tb;
     end
   end
 
-  // power-up with unknown flops, then reset in mid-cycle; unknown outputs are
-  // counted per bit every 5 ns from just after the reset
+  // power-up with every flop unknown and EN undriven, then EN low in mid-cycle; unknown
+  // outputs are counted per bit every 5 ns from just after the reset
   initial begin
     #20.0;
-    rst_n = 1'b0;
-    #0.1;
+    en = 1'b0;
+    #1.0;
     checking = 1'b1;
   end
 
@@ -74,46 +92,44 @@ module reset_tb;
     end
   end
 
-  // wake the way clkgen does: ensync and preset rise just after a rising
-  // edge, and preset falls three cycles later
-  task automatic wake();
-    @(posedge clk);
-    #2.0;
-    rst_n = 1'b1;
-    preset = 1'b1;
-    repeat (3) @(posedge clk);
-    #2.0;
-    preset = 1'b0;
-  endtask
-
-  // the first release comes at the first rising edge after the reset, before
-  // the clock could flush an unreset flop
   initial begin
     #20.0;
-    wake();
+
+    // first wake, inside the synchroniser's recovery window
+    @(posedge clk);
+    #(PERIOD - 0.3);
+    en = 1'b1;
     repeat (CYCLES) @(posedge clk);
 
     // power-down in mid-cycle, then a second wake
     #37.0;
-    rst_n = 1'b0;
-    preset = 1'b0;
+    en = 1'b0;
     repeat (2) @(posedge clk);
-    wake();
+    #13.0;
+    en = 1'b1;
     repeat (CYCLES) @(posedge clk);
 
-    // a release without a preset, which clkgen never makes
-    #13.0;
-    rst_n = 1'b0;
-    @(posedge clk);
-    #2.0;
-    rst_n = 1'b1;
-    repeat (6) @(posedge clk);
-    wake();
+    // a 30 ns EN pulse, and one that ends inside the preset
+    #61.0;
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    #80.0;
+    en = 1'b1;
+    #30.0;
+    en = 1'b0;
+    repeat (3) @(posedge clk);
+    #20.0;
+    en = 1'b1;
+    #(2.5 * PERIOD);
+    en = 1'b0;
+    repeat (3) @(posedge clk);
+    #5.0;
+    en = 1'b1;
     repeat (CYCLES) @(posedge clk);
 
     if (checks == 0) $fatal(1, "no output was checked");
     $display("unknown_outputs = %0d", unknown);
-    $finish;
+    $finish(0);
   end
 
 endmodule
