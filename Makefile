@@ -87,6 +87,11 @@ check: test
 	for config in $(SIDE_CONFIGS); do cat $(BUILD)/check/$$(basename $$config .toml).log; done; \
 	exit $$status
 
+# the logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
 # 30 ns EN pulse on the whole macro at every corner
 en-pulse: views
 	signoff sim signoff/records.toml en_pulse --out $(BUILD)/records/en_pulse
