@@ -98,11 +98,19 @@ def start_process(corner, out):
 
 
 def finish_process(corner, out, command, process):
-    if process.wait() != 0:
-        raise TrimError(f"the model bench failed at {corner} ({' '.join(command)}; log {out}.log)")
+    # signoff exits non-zero here, because a search-only run prints none of the model rows,
+    # so the run is judged by its own log and histograms
+    process.wait()
     folders = sorted(Path(out).glob("spec/model/*"))
     if len(folders) != 1:
-        raise TrimError(f"{out}: expected one run folder of the model bench, found {len(folders)}")
+        raise TrimError(f"{out}: expected one run folder of the model bench, found {len(folders)} "
+                        f"({' '.join(command)}; log {out}.log)")
+    log = folders[0] / "command.log"
+    text = log.read_text() if log.is_file() else ""
+    if not re.search(r"^trim_code = \d$", text, re.M):
+        reasons = re.findall(r"^model: (.*)$", text, re.M) or [f"no trim code printed, see {log}"]
+        if not (folders[0] / f"hist_code{SEARCH_CODES[-1]}.txt").is_file():
+            raise TrimError(f"the model bench failed at {corner}: {'; '.join(reasons)}")
     return search_folder(folders[0])
 
 
