@@ -6,10 +6,10 @@ S {}
 E {}
 T {ibias diode, 12 units of 1 um so every leg is a whole number of units} -40 80 0 0 0.2 0.2 {}
 T {load trim legs, 8 fixed units plus 1, 2 and 4 switched give (8 + c)/12} 380 80 0 0 0.2 0.2 {}
-T {vcmref legs 4/3 of the vbp legs, 20 uA at code 4 so every cmfb node slews inside the preset} 380 480 0 0 0.2 0.2 {}
+T {vcmref legs 3 times the vbp legs, 22.5 uA at code 1, the code that the trim writes, so every cmfb node slews inside the preset} 380 480 0 0 0.2 0.2 {}
 T {load replicas 10 % denser than the ota loads to cancel their higher drain voltage} 380 -620 0 0 0.2 0.2 {}
 T {tail replica in 1 um fingers as the tails, 5 uA} 1180 80 0 0 0.2 0.2 {}
-T {cascode lines run from ibias untrimmed, so the input pair drain stays near 0.5 V at every code} 980 -620 0 0 0.2 0.2 {}
+T {cascode lines run from ibias untrimmed, so the input pair drain stays near 0.5 V at every code; vbcp's sink at L 1 sized for the former vbcp, which halves its gate load on the ibias diode, so the lines settle within the preset at ss_cold} 980 -620 0 0 0.2 0.2 {}
 T {diode of lower overdrive on a high_po resistor, 30 uA for the L 0.75 cascode gates of ota_full; the diode alone rises 1 mV/K, so the resistor carries part of vbcn and the input pairs stay saturated at -40 C} 1780 80 0 0 0.2 0.2 {}
 T {power-down clamps, minimum size for leakage} -40 700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=ibias}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 1020 -230 0 1 {name=l33 lab=vbp}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=trim2}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l35 lab=t2}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l36 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M10 L=2 W=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M10 L=2 W=24 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=vcmref}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=ng}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=vssa}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M11 L=2 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M11 L=2 W=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l41 lab=u0}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l42 lab=ng}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l44 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M12 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M12 L=2 W=6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l45 lab=u1}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l46 lab=ng}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l48 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M13 L=2 W=8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M13 L=2 W=12 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1020 370 0 1 {name=l49 lab=u2}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l50 lab=ng}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l51 lab=vssa}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l52 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l53 lab=vcmref}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l54 lab=trim0}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l55 lab=u0}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l56 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M15 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l57 lab=vcmref}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l58 lab=trim1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l59 lab=u1}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l60 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 420 -530 0 1 {name=l65 lab=vdda}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l66 lab=vbp}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l67 lab=vbp}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l68 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=M18 L=0.5 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=M18 L=0.5 W=27 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l77 lab=vbn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l79 lab=vssa}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l80 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M21 L=2 W=24 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M21 L=1 W=24 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l81 lab=vbcp}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l82 lab=ng}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l83 lab=vssa}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l84 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=M22 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=M22 L=2 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
