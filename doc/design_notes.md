@@ -70,3 +70,9 @@ Each entry is a design failure met while building odile-stage, with its cause an
 10. The 0.36 mV residue offset comes from the drawn stage_full, and about half of it from the auto-zero clock. At tt the residue bench gives an offset of -0.002 mV and an error of 0.53 mV with the schematic stage_full, against 0.355 mV and 1.207 mV with the extracted one (`signoff sim signoff/adc.toml residue --corner tt --samples 0`, with and without `--schematic`, commit c1a5bf0). In the first channel of the cell the top-plate tracks overlap across the axis, because the input pair is interdigitated, so xp takes the level next to the lower tracks (pse, vssa and the tail) and xn the level above it. The extraction couples pse 0.766 fF to xp and 0.724 fF to xn, and the tail 4.15 and 3.71 fF. Plain ngspice of the same tt deck with the pse coupling of xp set to that of xn moved the offset to 0.184 mV and the error to 1.037 mV, while setting xp's couplings to the tail, vssa and the pair drains to xn's left the offset at 0.346 mV. The clocks ps, ps_b, pa and pa_b also couple unevenly to the two outputs and the CMFB nodes (ps 1.57 fF to voutp against 0.43 fF to voutn), and their share of the rest was not measured. A wire plan whose P and N halves are mirror images, with a static net between each top plate and the clock tracks, is the fix, and it is not drawn yet.
 11. The extracted stage_full's residue gain error (-0.247 % at tt, against -0.104 % on the schematic stage_full) and the spread of the mismatch samples were split up in plain ngspice reruns of the residue decks. Taking the two 0.40 fF couplings between each top plate and its own output (xp to voutp, xn to voutn), which act as extra feedback capacitance, out of the extracted netlist of the CI run of 78fb801 gives 0.946 mV and -0.155 % at tt, against 1.238 mV and -0.247 % with them. On the schematic stage_full (`signoff sim signoff/adc.toml residue --corner tt --samples 2 --schematic`) samples 1 and 2 read 0.635 and 0.660 mV at 921.8 and 942.0 mV of output common mode, against 0.524 mV and 911.6 mV without mismatch. With the mismatch switched on inside one subcircuit only (a .param MC_MM_SWITCH in that subcircuit's definition, which keeps every draw; a wrapper around single extracted devices does not, since sample 1 with every wrapper left on read 3.505 mV against 1.643 mV), the bias cell alone puts sample 1 at 920.4 mV and sample 2 at 938.2 mV of common mode, while ota_full, the switches, stage_full's own capacitors and auto-zero switches, and clkgen move sample 1 by 1.2 mV at most. In the bias-only runs vcmref and vbp move by 1.3 mV at most, but vbn by -4.9 and -13.2 mV and vbcn by -22.4 and +27.0 mV. The common mode thus follows vbn, the gate of every OTA's tail: the CMFB has to carry the tail current that the bias cell's replica sets, and it moves the output common mode to do so. A larger tail replica and vbcn leg in the bias cell, and less coupling from each top plate to its output in the drawing (or Cs enlarged to match it), come next; neither is run yet.
 12. stage_full's own configuration reads a higher residue error than the whole-macro configuration on the same extraction: 1.297 against 1.238 mV at tt, 1.206 against 1.142 mV at ss_cold and 1.876 against 1.830 mV at ff_hot (`signoff run signoff/stage_full.toml` on commit e079ba0, and `signoff sim signoff/adc.toml residue --corner CORNER --samples 0` on commit 9baf254). Both run the same leaves and the same extracted stage_full, and differ only in clkgen's kit cells. signoff takes the kit cells inside a cell listed by its schematic from the kit's SPICE netlists, which give only width and length, and it extracts the kit cells that a testbench instantiates itself from the kit's layout, with their junction areas and internal wiring. In the standalone testbench clkgen is part of the bench, so its flops, delay cells and drivers are extracted. The standalone deck run with every kit cell taken from the kit's SPICE (plain ngspice of the signoff run folder) reads the whole-macro figures exactly (1.238 mV, offset 0.305 mV, gain error -0.2471 %), and with only clkgen's cells extracted it reads the standalone ones (1.298 mV). The extracted cells lengthen the gap from ph1e falling to ph2e rising from 2.96 to 3.91 ns at tt, from 4.05 to 5.53 ns at ss_cold and from 2.40 to 3.14 ns at ff_hot, and slow the phase edges from 54 to about 70 ps (20 to 80 %), so stage one amplifies 0.93 ns less at tt before its residue is taken. The cells' own wiring gives about three quarters of the longer gap and the junction areas the rest. The extracted cells are the closer model of the drawn macro, so the whole-macro rows that depend on clkgen's timing, the clkgen non-overlap rows among them, are taken with a clock generator that runs faster than its cells will. The clkgen bench has not been run with extracted kit cells yet, and its longest non-overlap reads 4.801 ns at ss_cold against the 5 ns maximum.
+
+## Model and trim
+
+1. The flash threshold run first read the three flash comparators and the scaled stage's pair flipping back and forth across the whole 50 mV of each ramp (f_lo high at -272 mV, against a -250 mV threshold). The latches resolve a 1 mV difference only with tight tolerances, as the comparator bench had found. With `reltol=1e-5 vntol=1e-8` each output flips once, at -254.0, -128.0, 0.0, +119.0 and +254.0 mV at tt (plain ngspice of the model bench's flash deck with the tt header, during development of bench/model_flash.spice).
+2. The first fit of the stage's settling took the time constant from a grid 5 % apart, which left a gain error of 0.06 % on a synthetic stage with a time constant of 8 ns and no gain error, because the settling still missing at the read instant was taken from the wrong time constant. Two finer grids about the best point bring it under 0.01 % (tests/test_model_bench.py).
+3. The model bench's trim search finds code 1 at every process (|DNL| of 0.14 to 0.25 LSB at codes 0 to 6 at 27 C and 1.80 V, `make trim` on commit 2d5d1b3), so every transistor bench now runs at code 1 instead of the former hand-set code 4. At code 1 the bias lines settled in 269.4 ns at ss_cold, over the 250 ns row, the slowest being vbcp (0.121 V, so its 1 % band is 1.2 mV) and vcmref at 258.7 ns, because the vcmref legs carry 15 uA at code 1 against 20 uA at code 4 (`signoff sim signoff/adc.toml bias --corner tt,ss_cold,ff_hot --samples 0` on commit e68dd91). The vcmref legs and vbcp's sink grown by half at L 2 brought vbcp to 217 ns and vcmref to 238 ns, but vbcn to 260 ns, because every added gate loads the IBIAS diode, which 10 uA alone charges. The vcmref legs are now three times the vbp legs (22.5 uA at code 1) and vbcp's sink is W 24 at L 1 in place of W 24 at L 2, half the gate area, sized so that vbcp stays where it was (0.255 against 0.252 V at tt). The lines settle in 228.1, 247.5 and 215.3 ns at tt, ss_cold and ff_hot (vbcn the slowest), and the loop margins read 67.54 deg DM at worst (ss_cold) and 91.28 deg CM at worst (ff_hot) at code 1 (same command with `loop`, commit 43e4435). The margin of the bias row at ss_cold is 2.5 ns.
