@@ -88,6 +88,30 @@ check: test
 	for config in $(SIDE_CONFIGS); do cat $(BUILD)/check/$$(basename $$config .toml).log; done; \
 	exit $$status
 
+# datasheet plots, drawn from the run folders below by matplotlib in its own venv;
+# the runs are `signoff sim signoff/adc.toml model --corner tt --samples 0 --out build/model_tt`
+# and `signoff sim signoff/adc.toml wake --corner tt --samples 0 --out build/wake_tt`
+PLOTS_VENV := $(BUILD)/plots
+MODEL_RUN ?= $(BUILD)/model_tt/spec/model/tt
+WAKE_RUN ?= $(BUILD)/wake_tt/spec/wake/tt_cmfb_start_0
+
+.PHONY: plots
+plots: $(PLOTS_VENV)/stamp
+	$(PLOTS_VENV)/bin/python doc/plots.py --model $(MODEL_RUN) --wake $(WAKE_RUN) --out doc
+
+$(PLOTS_VENV)/stamp: doc/requirements.txt
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/python -m pip install --quiet -r $<
+	@touch $@
+
+# macro area estimate from stage_full's layout, the leaf netlists and the die of a
+# flow bench run (`signoff sim signoff/adc.toml flow --out build/flow_run`)
+FLOW_LOG ?= $(BUILD)/flow_run/spec/flow/tt/command.log
+
+.PHONY: area
+area: layout
+	$(PYTHON_EXE) doc/area.py --flow-log $(FLOW_LOG)
+
 # the logic through the stock OpenROAD flow, into build/flow
 .PHONY: flow
 flow:
