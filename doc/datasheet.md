@@ -1,0 +1,232 @@
+# odile-stage datasheet
+
+odile-stage is an 8-bit, 10 MS/s pipelined analog-to-digital converter, a hard macro on SKY130 for the baseband of a duty-cycled radio receiver. It draws only leakage in power-down and delivers a correct code within 2 us of enable, so the receiver can switch it off between packets. Six fully differential 1.5-bit stages and a 2-bit flash resolve the 8 bits, and synthesisable logic aligns and corrects their decisions into an offset-binary code with a valid flag.
+
+Every figure in this datasheet names the run that made it, by a label that the table under Runs resolves into a command and a commit. The sign-off rows of the whole macro come from the CI run of commit 0a86dd0, which is the last complete CI run. The model, the logic, the flow, the wake plot and the area come from runs of commit 2d5d1b3, whose circuits (netlist/, xschem/ and layout/) are unchanged since 0a86dd0.
+
+## Function
+
+```
+INP,INN ─► stage 1 ─► stage 2 ─► stage 3 ─► stage 4 ─► stage 5 ─► stage 6 ─► flash2
+           stage_full stage_full stage_scaled (one cell, four instances)     │
+              │2         │2         │2 ...                                    │2
+              └──────────┴──────────┴──── align + correct (logic) ──────────► D[7:0], DVALID
+CLK, EN ─► clkgen (kit cells, synchroniser, wake sequencer) ─► ph1, ph1e, ph2, ph2e, preset
+IBIAS, TRIM[2:0], EN ─► bias ─► tail and cascode bias lines to every OTA
+```
+
+Each stage is a flip-around MDAC with bottom-plate sampling and OTA auto-zero, whose sampling and feedback capacitors are equal. Stages 1 and 2 (stage_full, ota_full) use 400 fF per side of cap_mim_m3_1, and stages 3 to 6 (stage_scaled, ota_scaled) use 100 fF per side. Both OTAs are telescopic cascodes with switched-capacitor common-mode feedback. Two comparators at +Vref/4 and -Vref/4 give each stage a decision D of -1, 0 or +1, and the stage passes on the residue 2 Vin - D Vref. The redundancy of this 1.5-bit step absorbs comparator offsets up to a quarter of the reference. A 2-bit flash with thresholds at -Vref/2, 0 and +Vref/2 resolves the last residue.
+
+Stage k decides (k - 1)/2 CLK cycles after stage one. The logic takes d = D + 1 from each stage and the flash code F, delays them so that the decisions of one sample meet, and outputs the sum of d_i 2^(7-i) over the six stages plus F. The sum spans 0 to 255 and is never clipped. An input of -0.5 V (differential) gives code 0 and +0.5 V gives code 255, so the ideal code of a differential input v is (v / 1 V + 0.5) 256 - 0.5 at code centres.
+
+In power-down (EN low) every bias line is clamped to its off rail and the clocks stop with every switch open. On EN the bias is released at once and clkgen holds a preset for three CLK cycles, during which every OTA output and top plate is tied to VCM and every CMFB capacitor is charged directly to its nominal voltage. Whatever state the CMFB held before is overwritten within the preset, so the code of the first sample after the preset is already correct, from either rail (wake row).
+
+## Pins
+
+| Pin | Direction | Level or range | Function |
+|---|---|---|---|
+| INP, INN | analog in | 0.65 to 1.15 V each, about VCM, 1 V peak-to-peak differential full scale | differential input |
+| VREFP | analog in | 1.15 V | positive reference |
+| VREFN | analog in | 0.65 V | negative reference, Vref = VREFP - VREFN = 0.5 V |
+| VCM | analog in | 0.90 V | input, output and OTA input common mode |
+| IBIAS | analog in | 10 uA into the macro | bias reference current |
+| CLK | digital in | 0 to VDDD, 10 MHz, 50 % duty | sample clock |
+| EN | digital in | 0 to VDDD, asynchronous | high converts, low is power-down and resets the logic |
+| TRIM[2:0] | digital in | 0 to VDDD, static | tail-current trim code, see Trim |
+| D[7:0] | digital out | 0 to VDDD | output code, offset binary |
+| DVALID | digital out | 0 to VDDD | high while D holds the code of a sample taken after wake |
+| VDDA | supply | 1.71 to 1.89 V, 1.80 V typical | analog supply |
+| VDDD | supply | 1.71 to 1.89 V, 1.80 V typical | digital supply (clkgen, decode, logic, output buffers) |
+| VSSA, VSSD | ground | 0 V | analog and digital grounds |
+
+The whole-macro testbenches drive the references, VCM, the input, CLK, EN and TRIM[2:0] through 50 ohm with 1 ns edges, and IBIAS from a kit PMOS mirror at the supply. Each output was loaded with 20 fF. The macro was verified from -40 to 85 C.
+
+## Timing
+
+Stage one samples on the falling edge of its early phase ph1e, which follows a falling edge of CLK by less than a nanosecond. The code of that sample is launched onto D by the CLK rising edge 3.5 cycles later and should be read on the next CLK falling edge, half a cycle after it changed. The figures below give the delays on transistors and in the logic alone.
+
+| Quantity | Figure | Run |
+|---|---|---|
+| Latency, sampling edge (ph1e falling) to the CLK edge that launches the code | 3.49 CLK cycles | CI |
+| Latency in the logic bench, from the stand-in's sampling edge | 3.5 CLK cycles | L1 |
+| Aperture delay, fitted to 16 near-Nyquist conversions (bounded to 0 to 5 ns) | 0.9 ns | CI |
+| CLK falling to ph1e falling, tt, median of the run | 0.70 ns | W1, read by P1 |
+
+DVALID is launched on the same CLK edge as the code that it marks, and travels through the same alignment delays as stage one's decisions. It rises with the code of the first sample taken after the preset and stays high while EN is high. EN low resets the synchroniser, the wake sequencer and the logic asynchronously, so D and DVALID fall to 0 at once and the clocks stop.
+
+### Wake sequence
+
+EN passes a two-flop synchroniser on CLK rising edges. The synchronised enable starts the gated clock and raises the preset, which is held for three CLK cycles. The first sample is taken at the CLK falling edge after the preset ends, and its code leaves with DVALID 3.5 cycles later.
+
+| Step, tt, CMFB nodes starting at VSSA, EN 50 ps before a CLK rising edge | Time after EN (us) | Run |
+|---|---|---|
+| Preset rises | 0.201 | W1, read by P1 |
+| Preset falls, after three CLK cycles | 0.501 | W1, read by P1 |
+| CLK edge that launches the first correct code | 0.900 | W1 |
+| DVALID rises with that code | 0.901 | W1, read by P1 |
+
+In this run EN missed the first CLK edge, so the synchroniser took two further edges. Both CMFB starts of run W1 gave 0.900 us and a preset of three cycles.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| wake, EN to first correct code, CMFB nodes starting at either rail | 2 us (stretch 1 us) | 0.900 us | 0.900 us | 0.900 us | extracted | CI |
+| wake_preset, CLK rising edges inside the preset | 3 | 3 | 3 | 3 | extracted | CI |
+| bias lines within 1 % of final after EN | 250 ns | 199.3 ns | 227.4 ns | 191.5 ns | schematic | CI |
+| wake in the logic bench, worst of 912 wakes with EN across the synchroniser's window | | 0.901 us | | | RTL | L1 |
+
+A 30 ns low pulse of EN across a CLK falling edge was recorded at every corner on commit c1a5bf0 (`make en-pulse`). No code was marked valid while EN was low, none was wrong, and the first correct code followed the end of the pulse by 0.841 us.
+
+## Trim
+
+The tail current of every OTA follows a 3-bit code c on TRIM[2:0] (TRIM[0] the least significant bit).
+
+| TRIM[2:0] | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| Tail current, (8 + c)/12 of nominal | 0.667 | 0.750 | 0.833 | 0.917 | 1.000 | 1.083 | 1.167 | 1.250 |
+
+The OTAs are sized to meet their budgets at code 1, and the trim-code sweep (doc/trim_sweep.md, commit c1a5bf0) shows the residue and both phase margins met at code 1 at every corner. A lower code therefore saves power rather than rescuing a die. Code 0 is never written, because the procedure always adds one code of margin.
+
+The code is found per process by `make trim` (trim/trim.py). For each of tt, ss and ff it runs the model bench at 27 C and 1.80 V, three processes at once: block runs of stage one at each code, of its comparators and the flash, and a .noise run of both OTAs set the model's parameters, and the model converts a slow ramp of 64 points per code at codes 0 to 6. The procedure keeps the lowest code whose worst |DNL| over codes 1 to 254 is under 0.5 LSB and adds one, then writes the three codes to trim/codes.spice. That file is generated and sets trim_code from the corner's process_index (0 typical, -1 slow, +1 fast). Every transistor testbench includes it and drives TRIM[2:0] from trim_code, so every figure in this datasheet is taken at the trim code of its process.
+
+`make trim` stops with an error and leaves trim/codes.spice as it was when:
+
+- no code from 0 to 6 has |DNL| under 0.5 LSB (code 7 would leave no margin, and 7 + 1 does not fit TRIM[2:0])
+- the model bench fails at any process
+- a histogram is missing, garbled, out of order, short of 256 codes, or has no hit between the end codes
+
+At tt, whose conditions are those of the trim, the model bench itself fails when the code that it finds differs from the committed one. In run M1 the search at tt found code 1, since code 0 already reads 0.139 LSB, while trim/codes.spice still held code 4 for every process, written by hand before the procedure existed. The worst |DNL| by code was:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| Worst \|DNL\| (LSB), model at tt, run M1 | 0.1389 | 0.1389 | 0.1389 | 0.1546 | 0.1547 | 0.1547 | 0.1861 |
+
+## Performance
+
+Conditions are those of the corners below, with trim code 4, the trim code of trim/codes.spice for every process in these runs. Stages 1 and 2 are simulated as the netlist extracted from the drawn stage_full (capacitance only) wherever the table says extracted, and every other block from its schematic with estimated wire loads. The model's noise is an estimate from kT/C and the OTAs' .noise, since ngspice has no periodic noise analysis.
+
+| Corner | Process | Supply | Temperature |
+|---|---|---|---|
+| tt | tt | 1.80 V | 27 C |
+| ss_cold | ss | 1.71 V | -40 C |
+| ff_hot | ff | 1.89 V | 85 C |
+
+### Conversion
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.649 LSB | | | extracted | CI |
+| ramp, worst code error of 40 conversions across full scale | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | extracted | CI |
+| residue, stage one at the end of amplification | 2 mV | 1.238 mV | 1.142 mV | 1.830 mV | extracted | CI |
+| residue_mismatch, worst of ten samples | 2 mV | 1.581 mV | | | extracted | CI |
+| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.297 mV | 1.206 mV | 1.876 mV | extracted | CI |
+| model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1547 LSB | not run | not run | model | M1 |
+| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.539 dB | not run | not run | model | M1 |
+| model_agreement, stage-one residue, model against transistors | 1 mV | 0.3862 mV | not run | not run | model and extracted | M1 |
+| noise estimate of stage one, referred to its input (kT/C and .noise) | | 144.0 uV | not run | not run | model | M1 |
+
+The ramp levels sit at code centres, so a correct code has no error. In run M1 the bench exited with an error after printing these figures, because of the trim-code difference described under Trim, so signoff gave the model rows no verdict. CI runs the model bench at ss_cold and ff_hot, and no run of it at those corners was made for this datasheet.
+
+### Blocks
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| stability_dm, worst OTA and phase | 60 deg | 76.69 deg | 65.35 deg | 77.01 deg | schematic | CI |
+| stability_cm, worst OTA and phase | 45 deg | 91.99 deg | 93.76 deg | 91.68 deg | schematic | CI |
+| clkgen non-overlap, shortest to longest | 1.5 to 5 ns | 2.103 to 3.538 ns | 3.019 to 4.801 ns | 1.682 to 2.906 ns | schematic, extracted stage_full loads | CI |
+| clkgen early-to-late gap | 0.6 ns | 0.935 ns | 1.197 ns | 0.761 ns | schematic, extracted stage_full loads | CI |
+| comparator offset sigma, ten samples, high and low | 15 mV | 8.35 and 7.60 mV | | | extracted | CI |
+| comparator decision at 10 mV overdrive, through the decode | 1.5 ns | 2.140 ns | 2.740 ns | 1.829 ns | extracted | CI, not met |
+| comparator decision at 1 mV overdrive | 3 ns | no figure | no figure | no figure | extracted | CI, not met |
+| modelcheck, device sizes in a failing model bin | 0 | 0 | 0 | 0 | schematic and extracted | CI |
+
+The drawn comparators are slower than their schematic and remember earlier decisions by more than 1 mV, so the two decision rows are open (design notes, comparator notes 14 to 16). With clkgen's kit cells extracted from the kit's layout instead of taken from its SPICE netlists, the longest non-overlap at ss_cold reads 6.189 ns against the 5 ns maximum (design notes, comparator note 18). Both stand in signoff/pending.
+
+### Logic
+
+| Row | Limit | Figure | Netlist | Run |
+|---|---|---|---|---|
+| logic_bench, failed checks around the model | 0 | 0 of 29,735 codes checked | RTL | L1 |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL | L1 |
+| flow_violations, routing and DRC | 0 | 0 | layout of the logic | F1 |
+| flow_setup, worst slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 33.797 ns | layout of the logic | F1 |
+| flow_hold, the same | 0 ns | 0.163 ns | layout of the logic | F1 |
+
+The logic has no LVS, because the flow's LVS step does not run as installed.
+
+## Power
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| power while converting, every supply, reference and IBIAS | 6 mW | 1.764 mW | | | extracted | CI |
+| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.446 uA | 0.245 uA | 1.712 uA | extracted | CI |
+
+The power row leaves out the logic, which runs in d_cosim and draws no current there. In power-down only the EN synchroniser sees CLK, and the bias lines are clamped off.
+
+| Power-down current at ff_hot and 85 C, by block | Current (uA) | Run |
+|---|---|---|
+| flash2, three comparators | 0.245 | CI |
+| each of stages 1 to 6, two comparators each | 0.164 | CI |
+| clkgen | 0.481 | CI |
+| output buffers, bias and logic | 0.003 | CI |
+| whole macro, every pin | 1.712 | CI |
+
+## Area
+
+stage_full, which holds stages 1 and 2, is drawn by layout/stage_full.tcl and measures 136.19 x 295.98 um (40,311 um2), clean in DRC and LVS (run CI). The other blocks are not drawn yet, so the area of the macro is an estimate, made by doc/area.py (run A1) as follows:
+
+- stage_full twice, at its drawn area
+- stage_scaled four times, as stage_full with the bounding boxes of its capacitor array (dummies included) scaled by the ratio of plate areas and those of its OTA scaled by the ratio of the device areas (gates, plates and resistors) of ota_scaled to ota_full, the switches, comparators and decode kept, and the whole multiplied by stage_full's ratio of cell area to the sum of its instances' bounding boxes (6.03)
+- flash2 as 1.5 times stage_full's two comparators, with the same ratio
+- bias as stage_full's OTA scaled by the device areas of bias to ota_full, with the same ratio
+- clkgen and the 15 output buffers as their kit cells' area at the 55 % utilisation of the logic's floorplan
+- the logic as the die of its flow run
+
+| Block | Count | Area each (um2) | Total (um2) | Basis |
+|---|---|---|---|---|
+| stage_full, stages 1 and 2 | 2 | 40,311 | 80,622 | drawn, 136.19 x 295.98 um |
+| stage_scaled, stages 3 to 6 | 4 | 17,753 | 71,014 | capacitor array x 0.249, OTA x 0.364 |
+| flash2 | 1 | 4,464 | 4,464 | three comparators of stage_full |
+| bias | 1 | 4,354 | 4,354 | stage_full's OTA x 0.477 |
+| clkgen and output buffers | 1 | 1,533 | 1,533 | 843 um2 of kit cells |
+| logic | 1 | 2,512 | 2,512 | die of the flow, 50.12 x 50.12 um |
+| Sum of blocks | | | 164,499 | |
+
+The sum leaves out the wiring between blocks and the reference, supply and clock distribution of the top level, so the macro will be larger than 0.165 mm2.
+
+## Plots
+
+The plots are drawn by `make plots`, which installs matplotlib into a venv under build/ and runs doc/plots.py on the run folders of M1 and W1. No figure in them is typed in.
+
+![Stage-one residue error](residue_error.png)
+
+Stage one's residue error against 2 Vin - D Vref at trim code 4 and tt, from the transistor block run of stage_full (extracted) inside the model bench and from the model's own residue at the same inputs and decisions (run M1). The dotted lines mark the decision levels.
+
+![Model DNL](model_dnl.png)
+
+The model's DNL at trim code 4 and tt, from its slow-ramp histogram (run M1).
+
+![Model spectrum](model_spectrum.png)
+
+The model's spectrum of a coherent 4.978 MHz tone at -1 dBFS, 4096 points, at trim code 4 and tt, with its SNDR (run M1).
+
+![Wake sequence](wake.png)
+
+EN, the preset, DVALID and the code on D at each CLK falling edge during a wake at tt with every CMFB node starting at VSSA, on the whole macro with stage_full extracted (run W1). The input sits at the centre of code 200.
+
+![stage_full layout](stage_full_layout.png)
+
+The layout of stage_full, rendered by `make layout-png` (layout/plot.py) and last committed with commit 78fb801.
+
+## Runs
+
+| Run | Command | Commit | CPU |
+|---|---|---|---|
+| CI | `bash .ci/run` in a fresh clone: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF PASS | 0a86dd0 | 330 run-minutes of ngspice, 39.7 minutes of wall time on 8 cores |
+| M1 | `signoff sim signoff/adc.toml model --corner tt --samples 0 --out build/model_tt` | 2d5d1b3 | 279 s |
+| W1 | `signoff sim signoff/adc.toml wake --corner tt --samples 0 -j 2 --out build/wake_tt`, both CMFB starts | 2d5d1b3 | 1,960 s for both runs, 16.5 minutes of wall time each |
+| L1 | `signoff sim signoff/adc.toml logic --out build/logic_run` | 2d5d1b3 | 5.6 s |
+| F1 | `signoff sim signoff/adc.toml flow --out build/flow_run` | 2d5d1b3 | 97.6 s on two threads |
+| A1 | `make area`, which runs `$PYTHON_EXE doc/area.py --flow-log build/flow_run/spec/flow/tt/command.log` on the layout drawn by `make layout` | ba1dd0b | under 1 s |
+| P1 | `make plots`, which runs doc/plots.py on the run folders of M1 and W1 (tt_cmfb_start_0) | ba1dd0b | 2 s |
+
+After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots, the model figures and the wake steps are refreshed by remaking the run folders of M1 and W1 and running `make plots`, which prints every figure that it draws.
