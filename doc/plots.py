@@ -61,7 +61,7 @@ def residue_errors(run):
     code = committed_code(run)
     try:
         rows = model.stage_samples(model.read_wave(need(run / "stage" / "wave.txt")))[code]
-    except model.BenchError as error:
+    except (model.BenchError, ValueError) as error:
         raise PlotError(str(error))
     vin = np.array([row["vin"] for row in rows])
     digit = np.array([row["digit"] for row in rows])

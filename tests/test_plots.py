@@ -164,3 +164,11 @@ def test_missing_run_folder_fails_without_writing(tmp_path, capsys):
     assert plots.main(["--model", str(tmp_path / "none"), "--wake", str(tmp_path / "none"), "--out", str(out)]) == 1
     assert "missing" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_garbled_stage_wave_fails(tmp_path):
+    (tmp_path / "command.log").write_text("committed_code = 4\n")
+    (tmp_path / "stage").mkdir()
+    (tmp_path / "stage" / "wave.txt").write_text("time vin residue\n0 0.1 x\n1e-9 0.1 0.2\n")
+    with pytest.raises(plots.PlotError):
+        plots.residue_errors(tmp_path)
