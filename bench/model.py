@@ -26,8 +26,9 @@ AMPLIFY_NS = 352.5
 READ_NS = 397.0
 EARLY_NS = (6.0, 12.0)
 
-# flash run: five ramps of 1 mV a strobe, strobes at 51.5 ns + k 100 ns
+# flash run: five ramps of 2 mV a strobe, strobes at 51.5 ns + k 100 ns
 FLASH_THRESHOLDS = {"f_lo": -0.25, "l": -0.125, "f_mid": 0.0, "h": 0.125, "f_hi": 0.25}
+FLASH_SPAN = 0.05
 STROBE_FIRST_NS = 51.5
 
 # histogram and tone
@@ -187,7 +188,8 @@ def ramp_thresholds(wave):
     """Each output's threshold, midway between the inputs at the strobe that flips it and the one before."""
     time = wave["time"]
     strobes = (STROBE_FIRST_NS + 100.0 * np.arange(int(time[-1] * 1e7))) * 1e-9
-    strobes = strobes[strobes + 20e-9 < time[-1]]
+    # the first two strobes follow the operating point, whose latch state is arbitrary
+    strobes = strobes[2:][strobes[2:] + 20e-9 < time[-1]]
     vin = np.interp(strobes, time, wave["vin"])
     level = 0.5 * max(wave["strobe"])
     thresholds = {}
@@ -197,7 +199,7 @@ def ramp_thresholds(wave):
         if len(flips) != 1 or not state[flips[0]]:
             raise BenchError(f"flash run: {name} flips {len(flips)} times where one rising flip was due")
         threshold = 0.5 * (vin[flips[0]] + vin[flips[0] - 1])
-        if abs(threshold - nominal) > 0.024:
+        if abs(threshold - nominal) > FLASH_SPAN - 0.002:
             raise BenchError(f"flash run: {name} flips at {threshold:.4f} V, outside its ramp")
         thresholds[name] = threshold
     return thresholds

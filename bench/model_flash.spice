@@ -1,13 +1,14 @@
 odile-stage model_flash: thresholds of the flash and of a scaled stage's comparators on a slow ramp
 
-* five segments, one about each nominal threshold, each a lead-in and a ramp of 1 mV a strobe
+* five segments, one about each nominal threshold, each a lead-in and a ramp of 2 mV a strobe
+* the thresholds of the reference pairs move by 25 mV and more between ss_cold and ff_hot
 * the ramp only rises, because the comparators remember their last decision by a millivolt or more
 * the latches resolve a 1 mV step only with tight tolerances
 .option klu reltol=1e-5 vntol=1e-8
 
 .param lead = 200n
 .param ramp = 5u
-.param span = 25m
+.param span = 50m
 .param segment = {lead + ramp}
 
 * supplies and references straight from their sources
