@@ -76,3 +76,4 @@ Each entry is a design failure met while building odile-stage, with its cause an
 1. The flash threshold run first read the three flash comparators and the scaled stage's pair flipping back and forth across the whole 50 mV of each ramp (f_lo high at -272 mV, against a -250 mV threshold). The latches resolve a 1 mV difference only with tight tolerances, as the comparator bench had found. With `reltol=1e-5 vntol=1e-8` each output flips once, at -254.0, -128.0, 0.0, +119.0 and +254.0 mV at tt (plain ngspice of the model bench's flash deck with the tt header, during development of bench/model_flash.spice).
 2. The first fit of the stage's settling took the time constant from a grid 5 % apart, which left a gain error of 0.06 % on a synthetic stage with a time constant of 8 ns and no gain error, because the settling still missing at the read instant was taken from the wrong time constant. Two finer grids about the best point bring it under 0.01 % (tests/test_model_bench.py).
 3. The model bench's trim search finds code 1 at every process (|DNL| of 0.14 to 0.25 LSB at codes 0 to 6 at 27 C and 1.80 V, `make trim` on commit 2d5d1b3), so every transistor bench now runs at code 1 instead of the former hand-set code 4. At code 1 the bias lines settled in 269.4 ns at ss_cold, over the 250 ns row, the slowest being vbcp (0.121 V, so its 1 % band is 1.2 mV) and vcmref at 258.7 ns, because the vcmref legs carry 15 uA at code 1 against 20 uA at code 4 (`signoff sim signoff/adc.toml bias --corner tt,ss_cold,ff_hot --samples 0` on commit e68dd91). The vcmref legs and vbcp's sink grown by half at L 2 brought vbcp to 217 ns and vcmref to 238 ns, but vbcn to 260 ns, because every added gate loads the IBIAS diode, which 10 uA alone charges. The vcmref legs are now three times the vbp legs (22.5 uA at code 1) and vbcp's sink is W 24 at L 1 in place of W 24 at L 2, half the gate area, sized so that vbcp stays where it was (0.255 against 0.252 V at tt). The lines settle in 228.1, 247.5 and 215.3 ns at tt, ss_cold and ff_hot (vbcn the slowest), and the loop margins read 67.54 deg DM at worst (ss_cold) and 91.28 deg CM at worst (ff_hot) at code 1 (same command with `loop`, commit 43e4435). The margin of the bias row at ss_cold is 2.5 ns.
+4. The first run of the planted cascode fault stopped the model bench at ss_cold and ff_hot in the flash threshold run, with no fault involved: the flash and scaled-stage thresholds move with the corner by more than the ±25 mV that each ramp spanned. At ss_cold the flash read -226 and +226 mV against ±250 mV and the scaled pair -106 and +114 mV, at ff_hot the low scaled threshold read -142 mV and the high flash threshold lay above the top of its ramp, and at ff_hot the low flash comparator also left the operating point in the wrong state for its first strobe (`signoff run signoff/adc.toml --only faults` on commit b23b8ef, run folders of the fault ota_cascode_short). Each ramp now spans ±50 mV at 2 mV a strobe, in the same 26 us, and the first two strobes are not read.
