@@ -18,7 +18,7 @@ XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile xschem/xschemr
 
 all: views typical
 
-views: netlists cosim split layout
+views: netlists cosim gates split layout
 
 # the power-down bench draws each block's current through its own source
 split: $(BUILD)/powerdown/adc_top_split.spice

@@ -2,6 +2,9 @@ odile-stage convert: sixteen conversions of a near-Nyquist sine after wake
 .include $ROOT/trim/codes.spice
 .include $ROOT/bench/fixture.spice
 
+* the logic as its synthesised gates on the kit's cells, so that its current is counted
+.include $ROOT/build/rtl/adc_logic_gates.spice
+
 * enable at 50 ns
 ven en_src 0 pwl(0 0 50n 0 51n {vdd})
 ren en_src en 50

@@ -1,6 +1,7 @@
 odile-stage en_pulse: EN low for 30 ns after the first valid codes, input stepped just before
 .include $ROOT/trim/codes.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/netlist/logic_cosim.spice
 
 * EN rises inside the synchroniser's setup window, then falls for 30 ns across a CLK falling edge
 ven en_src 0 pwl(0 0 100.95n 0 101.95n {vdd} 1329.5n {vdd} 1330.5n 0 1359.5n 0 1360.5n {vdd})

@@ -48,5 +48,4 @@ rtrim2 trim2_src trim2 50
 .include $ROOT/netlist/stage_full.spice
 .include $ROOT/netlist/stage_scaled.spice
 .include $ROOT/netlist/flash2.spice
-.include $ROOT/netlist/logic_cosim.spice
 .include $ROOT/netlist/adc_top.spice

@@ -2,8 +2,16 @@ odile-stage powerdown: every pin's current with EN low and CLK running
 .include $ROOT/trim/codes.spice
 .include $ROOT/bench/fixture.spice
 
+* the logic as its synthesised gates on the kit's cells, so that its current is counted
+.include $ROOT/build/rtl/adc_logic_gates.spice
+
 ven en_src 0 0
 ren en_src en 50
+
+* corners every 40 ps for the first 4 ns hold the steps short, so that a latch which the operating
+* point leaves at its balance point regenerates; Gear's 0.5 ns steps would hold it there at tens of uA
+vbreakpoints breakpoints 0 pulse(0 1 0 40p 40p 40p 160p 25)
+rbreakpoints breakpoints 0 1k
 
 vsrcp srcp 0 1.041602
 vsrcn srcn 0 0.758398
@@ -29,7 +37,12 @@ cdvalid dvalid 0 20f
 .control
 save vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch vvcm#branch vmibias#branch
 + vsrcp#branch vsrcn#branch vclk#branch ven#branch vtrim0#branch vtrim1#branch vtrim2#branch
++ xdut.logic_clk xdut.ensync
 tran 0.5n 1u
+
+* the logic's clock and reset must stay low while CLK runs
+meas tran logic_clk_max_v max v(xdut.logic_clk) from=0.5u to=1u
+meas tran ensync_max_v max v(xdut.ensync) from=0.5u to=1u
 
 * the last five clock cycles, each pin's mean current, summed by magnitude
 let total = 0

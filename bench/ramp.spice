@@ -1,6 +1,7 @@
 odile-stage ramp: 32 levels 8 LSB apart, then 8 levels 1 LSB apart, on the whole macro
 .include $ROOT/trim/codes.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/netlist/logic_cosim.spice
 
 * enable at 50 ns
 ven en_src 0 pwl(0 0 50n 0 51n {vdd})

@@ -1,6 +1,7 @@
 odile-stage wake: enable to first correct code from a CMFB state at either rail
 .include $ROOT/trim/codes.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/netlist/logic_cosim.spice
 
 * EN rises 50 ps before the CLK edge at 101.5 ns, inside the synchroniser's setup window
 * en_ns moves the middle of its 1 ns ramp across that window

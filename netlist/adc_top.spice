@@ -40,7 +40,8 @@ xbuf_f_lo f_lo vssd vssd vddd vddd f_lo_buf sky130_fd_sc_hd__buf_2
 xbuf_f_mid f_mid vssd vssd vddd vddd f_mid_buf sky130_fd_sc_hd__buf_2
 xbuf_f_hi f_hi vssd vssd vddd vddd f_hi_buf sky130_fd_sc_hd__buf_2
 
-xlogic logic_clk ensync preset s1_h_buf s1_l_buf s2_h_buf s2_l_buf s3_h_buf s3_l_buf s4_h_buf s4_l_buf s5_h_buf s5_l_buf s6_h_buf s6_l_buf f_lo_buf f_mid_buf f_hi_buf d0 d1 d2 d3 d4 d5 d6 d7 dvalid vddd vssd logic_cosim
+* logic, which each deck includes co-simulated or as gates
+xlogic logic_clk ensync preset s1_h_buf s1_l_buf s2_h_buf s2_l_buf s3_h_buf s3_l_buf s4_h_buf s4_l_buf s5_h_buf s5_l_buf s6_h_buf s6_l_buf f_lo_buf f_mid_buf f_hi_buf d0 d1 d2 d3 d4 d5 d6 d7 dvalid vddd vssd adc_logic
 
 * estimated wire loads
 cwr1p r1p vssa 10f

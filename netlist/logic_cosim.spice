@@ -1,6 +1,6 @@
-* logic_cosim
+* adc_logic co-simulated in Icarus through d_cosim
 
-.subckt logic_cosim clk rst_n preset s1_h s1_l s2_h s2_l s3_h s3_l s4_h s4_l s5_h s5_l s6_h s6_l
+.subckt adc_logic clk rst_n preset s1_h s1_l s2_h s2_l s3_h s3_l s4_h s4_l s5_h s5_l s6_h s6_l
 + f_lo f_mid f_hi d0 d1 d2 d3 d4 d5 d6 d7 dvalid vddd vssd
 
 * input load

@@ -52,3 +52,11 @@ def test_measures_name_each_source(tmp_path):
 def test_missing_file_fails(tmp_path, capsys):
     assert split_supplies.main([str(tmp_path / "none.spice"), "top", str(tmp_path / "out.spice")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_logic_of_the_macro_gets_its_own_source():
+    text = (BENCH.parent / "netlist" / "adc_top.spice").read_text()
+    lines = split_supplies.split(text, "adc_top", "adc_top_split")
+    assert "vsplit_vddd_xlogic vddd vddd_xlogic 0" in lines
+    logic = [line for line in lines if line.startswith("xlogic ")]
+    assert len(logic) == 1 and logic[0].endswith(" dvalid vddd_xlogic vssd adc_logic")
