@@ -33,6 +33,7 @@ module adc_logic (
   logic [1:0][1:0] stage3;
   logic [1:0] stage5;
   logic       armed;
+  logic       preset_held;
   logic [2:0] valid;
 
   // even stages on the falling edge
@@ -77,6 +78,14 @@ module adc_logic (
   end
 
   // valid bit
+  // Preset falls about 0.8 ns after the clock edge that ends it, and a late logic
+  // clock would read it low one cycle early, so it is held at the falling edge,
+  // half a cycle from every edge that moves it.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) preset_held <= 1'b0;
+    else preset_held <= preset;
+  end
+
   // the first sample after the preset is taken at the falling edge after the
   // preset falls, and its stage 1 bits are caught at the next rising edge,
   // the first one that reads preset low
@@ -85,8 +94,8 @@ module adc_logic (
       armed <= 1'b0;
       valid <= '0;
     end else begin
-      armed <= armed | preset;
-      valid <= {valid[1:0], armed & ~preset};
+      armed <= armed | preset_held;
+      valid <= {valid[1:0], armed & ~preset_held};
     end
   end
 

@@ -86,7 +86,7 @@ module clkgen_model #(
 
   // wake sequencer, preset for three gated clock cycles
   // The preset falls a flop and four gates after the gclk edge that sets run, later than
-  // logic_clk, which is one buffer after gclk. The logic reads preset at that same edge.
+  // logic_clk, which is one buffer after gclk. The logic holds preset at the falling edge.
   always @(posedge gclk or negedge enable) begin
     if (!enable) {run, wake2, wake1} <= #(FLOP_DELAY) 3'b000;
     else {run, wake2, wake1} <= #(FLOP_DELAY) {wake2, wake1, 1'b1};

@@ -11,6 +11,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 5. The tests of the code measurement missed a swapped read edge, because synthetic outputs were stable for the whole cycle. A test now passes the outputs through a wrong code around each rising edge, so only reads at falling edges pass.
 6. The tests of the residue measurement missed a wrong decode of h without l. Test inputs now include that state.
 7. Stage k decides (k - 1)/2 cycles after the sampling edge, so stage 6 decides 2.5 cycles after it and the flash at the third falling edge. The output register sits on the rising edge 3.5 cycles after the sampling edge, and codes are read at falling edges.
+8. The valid bit read preset at the rising edge of the logic's clock whose gated-clock edge also ends the preset. In clkgen preset falls a flop and four gates after gclk, about 0.8 ns, and logic_clk follows gclk by one buffer, about 0.24 ns (the kit's typical Liberty tables), so the logic was right only while its clock came first. In the logic bench, with the stand-in's logic_clk delayed to 1.0 and 3.0 ns, DVALID rose one cycle early in every wake and marked a stale code (failures = 912, `bash bench/logic.sh` on a scratch copy of commit 680f009 with LOGIC_CLOCK_DELAY changed). The logic now holds preset at the falling edge and reads the held value at the rising edge, half a cycle from every edge that moves preset. The same copies give failures = 0 at 0.24, 1.0 and 3.0 ns, and the flow reads 0 violations, 33.734 ns of setup slack and 0.165 ns of hold slack (`signoff sim signoff/adc.toml flow logic`).
 
 ## OTAs, CMFB and bias
 
