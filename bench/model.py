@@ -69,18 +69,27 @@ def compose(deck, header, netlist, extra=""):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{extra}\n{body}"
 
 
-def simulate(name, text, folder):
-    run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICE_INIT)
-    (run / "run.sp").write_text(text)
-    with open(run / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    output = (run / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", output, re.M | re.I) \
-            or "simulation(s) aborted" in output:
-        raise BenchError(f"{name} run failed, see {run / 'run.log'}")
-    return run
+def simulate(decks, folder):
+    """The block runs at once, one single-threaded ngspice each in its own folder."""
+    started = {}
+    for name, text in decks.items():
+        run = folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ".spiceinit").write_text(SPICE_INIT)
+        (run / "run.sp").write_text(text)
+        log = open(run / "run.log", "w")
+        started[name] = (run, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                                    stderr=subprocess.STDOUT))
+    failed = []
+    for name, (run, log, process) in started.items():
+        status = process.wait()
+        log.close()
+        output = (run / "run.log").read_text()
+        if status != 0 or re.search(r"^\s*(error|fatal)", output, re.M | re.I) or "simulation(s) aborted" in output:
+            failed.append(f"{name} run failed, see {run / 'run.log'}")
+    if failed:
+        raise BenchError("; ".join(failed))
+    return {name: run for name, (run, log, process) in started.items()}
 
 
 def read_wave(path):
@@ -279,10 +288,13 @@ def main():
     search_only = os.environ.get("MODEL_SEARCH_ONLY") == "1"
 
     # block runs
-    stage = simulate("stage", compose("bench/model_stage.spice", header, netlist, kit_cell("sky130_fd_sc_hd__buf_2")), folder)
-    comparator = simulate("comparator", compose("bench/comparator.spice", header, netlist), folder)
-    flash = simulate("flash", compose("bench/model_flash.spice", header, netlist, (ROOT / "netlist/flash2.spice").read_text()), folder)
-    noise = simulate("noise", compose("bench/loop.spice", header, netlist), folder)
+    # the four block runs go at once, so that the bench's own time is that of the stage run
+    runs = simulate({
+        "stage": compose("bench/model_stage.spice", header, netlist, kit_cell("sky130_fd_sc_hd__buf_2")),
+        "comparator": compose("bench/comparator.spice", header, netlist),
+        "flash": compose("bench/model_flash.spice", header, netlist, (ROOT / "netlist/flash2.spice").read_text()),
+        "noise": compose("bench/loop.spice", header, netlist)}, folder)
+    stage, comparator, flash, noise = runs["stage"], runs["comparator"], runs["flash"], runs["noise"]
 
     # capacitors from the netlists that the runs simulate
     full_cs = stage_caps(netlist, "stage_full", "xp", "bcsp")
