@@ -70,26 +70,33 @@ def compose(deck, header, netlist, extra=""):
 
 
 def simulate(decks, folder):
-    """The block runs at once, one single-threaded ngspice each in its own folder."""
-    started = {}
-    for name, text in decks.items():
-        run = folder / name
-        run.mkdir(parents=True, exist_ok=True)
-        (run / ".spiceinit").write_text(SPICE_INIT)
-        (run / "run.sp").write_text(text)
-        log = open(run / "run.log", "w")
-        started[name] = (run, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                                                    stderr=subprocess.STDOUT))
-    failed = []
-    for name, (run, log, process) in started.items():
+    """The block runs, one single-threaded ngspice each in its own folder, as many at once as idle cores allow."""
+    # Beside a full sign-off run the runs go one at a time, so that they take no core from the longest
+    # runs; beside little else, as in the planted-fault runs, they go at once. The figures do not depend on it.
+    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
+    workers = max(1, min(len(decks), int(idle)))
+    waiting = list(decks.items())
+    running, done, failed = [], {}, []
+    while waiting or running:
+        while waiting and len(running) < workers:
+            name, text = waiting.pop(0)
+            run = folder / name
+            run.mkdir(parents=True, exist_ok=True)
+            (run / ".spiceinit").write_text(SPICE_INIT)
+            (run / "run.sp").write_text(text)
+            log = open(run / "run.log", "w")
+            running.append((name, run, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                                             stderr=subprocess.STDOUT)))
+        name, run, log, process = running.pop(0)
         status = process.wait()
         log.close()
         output = (run / "run.log").read_text()
         if status != 0 or re.search(r"^\s*(error|fatal)", output, re.M | re.I) or "simulation(s) aborted" in output:
             failed.append(f"{name} run failed, see {run / 'run.log'}")
+        done[name] = run
     if failed:
         raise BenchError("; ".join(failed))
-    return {name: run for name, (run, log, process) in started.items()}
+    return done
 
 
 def read_wave(path):
@@ -288,7 +295,6 @@ def main():
     search_only = os.environ.get("MODEL_SEARCH_ONLY") == "1"
 
     # block runs
-    # the four block runs go at once, so that the bench's own time is that of the stage run
     runs = simulate({
         "stage": compose("bench/model_stage.spice", header, netlist, kit_cell("sky130_fd_sc_hd__buf_2")),
         "comparator": compose("bench/comparator.spice", header, netlist),
