@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Every OTA budget holds at code 1. The trim law is (8 + c)/12.
      - Recorded sweep of residue and loop at codes 1 to 7 at every corner; the model bench prints DNL and residue for every code.
-     - codes 1 and 7 met at every corner on the schematic stage_full (``doc/trim_sweep.md``); on the extracted stage_full at ff_hot, code 7 read 1.995 mV before ota_full's L 0.75 cascodes and 1.819 mV after them (design notes, whole converter, note 9); the whole sweep on the extracted stage and the model open
+     - codes 1 and 7 met at every corner on the schematic stage_full (``doc/trim_sweep.md``); on the extracted stage_full at ff_hot, code 7 read 1.995 mV before ota_full's L 0.75 cascodes and 1.819 mV after them (design notes, whole converter, note 9); the whole sweep ran on the extracted stage (``doc/trim_sweep.md``, commit c1a5bf0); the model bench prints |DNL| for codes 0 to 6 at every corner and the residue comparison at the written code (CI run of 6982d98), and the trim writes code 1
    * - 2
      - When only code 7 passes, adding one code of margin wraps TRIM[2:0] to 0.
      - serious
      - The trim stops with an error when no code up to 6 passes, and on a missing or garbled histogram.
      - pytest of the trim procedure.
-     - open
+     - met: tests/test_trim.py (every code passes writes 1, only code 6 writes 7, only code 7 and no code are errors, garbled, truncated, empty and missing histograms are errors and write nothing)
    * - 3
      - In auto-zero the OTA runs at unity feedback and crosses over about 2.5 times higher than when amplifying, so 60 deg in amplification leaves about 40 deg in auto-zero.
      - serious
@@ -42,7 +42,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - clkgen holds the one synchroniser. Its synchronised enable resets the logic and its preset goes to the logic. DVALID travels with stage one's bits.
      - ``wake`` bench with EN inside the setup window; logic bench with EN phase sweeps and short pulses; a recorded transistor run with a 30 ns EN pulse.
-     - wake met at every corner (0.9 us); reset test runs; the recorded EN pulse run marks no wrong code at any corner (``doc/records.md``); logic bench open
+     - wake met at every corner (0.9 us); reset test 0 unknown outputs; logic bench 0 failures over 912 wakes with EN swept across a CLK period and 15 pulse widths (CI run of 6982d98); the recorded EN pulse run marks no wrong code at any corner (``doc/records.md``)
    * - 6
      - Whole-macro runs at every corner plus faults that rerun them exceed the CI time on two cores.
      - serious
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - The convert and powerdown benches run the synthesised gates once they exist.
      - ``convert`` at tt with the gate netlist.
-     - open
+     - met: convert and powerdown run the logic as its Yosys netlist on the kit's cells; power 1.485 mW at tt, power-down 0.502 / 0.288 / 1.742 uA (CI run of 6982d98)
    * - 12
      - The wake budget summed to 1.05 us and the switch drivers were under-budgeted.
      - minor
@@ -102,7 +102,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The logic takes logic_clk, clkgen's gated clock through a clkbuf_4, which stops in power-down.
      - ``powerdown`` row with the logic as gates; reset test and ``wake`` with the new clock.
-     - reset test 0 unknown outputs; ``wake`` 0.9 us at tt with the new clock; gates open
+     - met: the logic's clock and reset stay within 7 uV of ground in the powerdown runs with the logic as gates, at every corner (CI run of 6982d98); reset test 0 unknown outputs
    * - 16
      - Taking ota_full off the cell list once stage_full is drawn would void the loop bench and the OTA's noise run, which use ota_full alone.
      - serious
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Block runs at codes 0 to 7.
      - Model bench; pytest of the trim procedure.
-     - open, the model is not built yet
+     - met: the model bench runs codes 0 to 7 and searches codes 0 to 6; ``make trim`` wrote code 1 for every process (commit 2d5d1b3)
    * - 19
      - A late comparator decision leaves the previous reference on the bottom plates for up to 1.8 ns, about 0.13 mV of residue at ss_cold.
      - minor
@@ -132,19 +132,19 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - Stage one alone with its phases from sources through 50 ohm, at most 12 CPU minutes per corner.
      - CPU time of the model bench in ``doc/cpu_time.md``.
-     - open, the model is not built yet
+     - met: the model bench takes 4.5 to 6 minutes of wall time per corner beside a full sign-off run (``doc/cpu_time.md``)
    * - 21
      - A trim code found at ss_cold or ff_hot conditions differs from the production trim at 27 C and 1.80 V.
      - minor
      - make trim searches each process at 27 C and 1.80 V. CI compares the code at tt only and takes every corner's figures at its process's committed code.
      - Model bench at tt; pytest of the trim procedure.
-     - open, the model is not built yet
+     - met: ``make trim`` searches at 27 C and 1.80 V for each process; row model_trim_code holds the code at tt to 0 codes of difference (CI run of 6982d98)
    * - 22
      - A residue input 5 mV from a threshold can flip the model's decision, and the two residues then differ by 500 mV.
      - minor
      - The model's residue is judged against the decision that the transistors made.
      - ``model_agreement`` row.
-     - open, the model is not built yet
+     - met: model_agreement 0.384 / 0.375 / 0.505 mV at tt / ss_cold / ff_hot against 1 mV (CI run of 6982d98)
    * - 23
      - The CI run of the last landing took 118 of its 120 minutes, its runs about 815 run-minutes (ramp 208, comparator 195, wake 172, residue 166). The model bench and the gates would push it past the limit, and a cut can look harmless at tt while it hides a failure elsewhere.
      - serious

@@ -2,7 +2,7 @@
 
 odile-stage is an 8-bit, 10 MS/s pipelined analog-to-digital converter, a hard macro on SKY130 for the baseband of a duty-cycled radio receiver. It draws only leakage in power-down and delivers a correct code within 2 us of enable, so the receiver can switch it off between packets. Six fully differential 1.5-bit stages and a 2-bit flash resolve the 8 bits, and synthesisable logic aligns and corrects their decisions into an offset-binary code with a valid flag.
 
-Every figure in this datasheet names the run that made it, by a label that the table under Runs resolves into a command and a commit. The sign-off rows of the whole macro come from the CI run of commit 0a86dd0, which is the last complete CI run. The model, the logic, the flow, the wake plot and the area come from runs of commit 2d5d1b3, whose circuits (netlist/, xschem/ and layout/) are unchanged since 0a86dd0.
+Every figure in this datasheet names the run that made it, by a label that the table under Runs resolves into a command and a commit. Every row of the specification comes from the CI run of commit 6982d98, and the plots, the wake steps and the area estimate are drawn from that run's folders.
 
 ## Function
 
@@ -48,9 +48,9 @@ Stage one samples on the falling edge of its early phase ph1e, which follows a f
 | Quantity | Figure | Run |
 |---|---|---|
 | Latency, sampling edge (ph1e falling) to the CLK edge that launches the code | 3.49 CLK cycles | CI |
-| Latency in the logic bench, from the stand-in's sampling edge | 3.5 CLK cycles | L1 |
-| Aperture delay, fitted to 16 near-Nyquist conversions (bounded to 0 to 5 ns) | 0.9 ns | CI |
-| CLK falling to ph1e falling, tt, median of the run | 0.70 ns | W1, read by P1 |
+| Latency in the logic bench, from the stand-in's sampling edge | 3.5 CLK cycles | CI |
+| Aperture delay, fitted to 16 near-Nyquist conversions (bounded to 0 to 5 ns) | 1.1 ns | CI |
+| CLK falling to ph1e falling, tt, median of the run | 0.70 ns | CI, read by P1 |
 
 DVALID is launched on the same CLK edge as the code that it marks, and travels through the same alignment delays as stage one's decisions. It rises with the code of the first sample taken after the preset and stays high while EN is high. EN low resets the synchroniser, the wake sequencer and the logic asynchronously, so D and DVALID fall to 0 at once and the clocks stop.
 
@@ -60,19 +60,19 @@ EN passes a two-flop synchroniser on CLK rising edges. The synchronised enable s
 
 | Step, tt, CMFB nodes starting at VSSA, EN 50 ps before a CLK rising edge | Time after EN (us) | Run |
 |---|---|---|
-| Preset rises | 0.201 | W1, read by P1 |
-| Preset falls, after three CLK cycles | 0.501 | W1, read by P1 |
-| CLK edge that launches the first correct code | 0.900 | W1 |
-| DVALID rises with that code | 0.901 | W1, read by P1 |
+| Preset rises | 0.201 | CI, read by P1 |
+| Preset falls, after three CLK cycles | 0.501 | CI, read by P1 |
+| CLK edge that launches the first correct code | 0.900 | CI |
+| DVALID rises with that code | 0.901 | CI, read by P1 |
 
-In this run EN missed the first CLK edge, so the synchroniser took two further edges. Both CMFB starts of run W1 gave 0.900 us and a preset of three cycles.
+In this run EN missed the first CLK edge, so the synchroniser took two further edges. Both CMFB starts gave 0.900 us and a preset of three cycles at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
 | wake, EN to first correct code, CMFB nodes starting at either rail | 2 us (stretch 1 us) | 0.900 us | 0.900 us | 0.900 us | extracted | CI |
 | wake_preset, CLK rising edges inside the preset | 3 | 3 | 3 | 3 | extracted | CI |
-| bias lines within 1 % of final after EN | 250 ns | 199.3 ns | 227.4 ns | 191.5 ns | schematic | CI |
-| wake in the logic bench, worst of 912 wakes with EN across the synchroniser's window | | 0.901 us | | | RTL | L1 |
+| bias lines within 1 % of final after EN | 250 ns | 228.0 ns | 247.5 ns | 215.3 ns | schematic | CI |
+| wake in the logic bench, worst of 912 wakes with EN across the synchroniser's window | | 0.901 us | | | RTL | CI |
 
 A 30 ns low pulse of EN across a CLK falling edge was recorded at every corner on commit c1a5bf0 (`make en-pulse`). No code was marked valid while EN was low, none was wrong, and the first correct code followed the end of the pulse by 0.841 us.
 
@@ -94,15 +94,17 @@ The code is found per process by `make trim` (trim/trim.py). For each of tt, ss 
 - the model bench fails at any process
 - a histogram is missing, garbled, out of order, short of 256 codes, or has no hit between the end codes
 
-At tt, whose conditions are those of the trim, the model bench itself fails when the code that it finds differs from the committed one. In run M1 the search at tt found code 1, since code 0 already reads 0.139 LSB, while trim/codes.spice still held code 4 for every process, written by hand before the procedure existed. The worst |DNL| by code was:
+At tt, whose conditions are those of the trim, the model bench checks that the search finds the committed code (row model_trim_code). `make trim` on commit 2d5d1b3 found code 1 for every process, since code 0 already read |DNL| under 0.25 LSB at each, and trim/codes.spice holds those codes. The bias cell changed after that run (commit 43e4435), and the search of the CI run at tt finds the same code; the searches for ss and ff at 27 C were not rerun. The worst |DNL| by code at each corner's own conditions, in the CI run, was:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| Worst \|DNL\| (LSB), model at tt, run M1 | 0.1389 | 0.1389 | 0.1389 | 0.1546 | 0.1547 | 0.1547 | 0.1861 |
+| tt | 0.1545 | 0.1389 | 0.1545 | 0.1546 | 0.1547 | 0.1703 | 0.1861 |
+| ss_cold | 0.2477 | 0.2320 | 0.2320 | 0.2477 | 0.2477 | 0.2477 | 0.2477 |
+| ff_hot | 0.2967 | 0.3123 | 0.3124 | 0.3281 | 0.3594 | 0.3595 | 0.3595 |
 
 ## Performance
 
-Conditions are those of the corners below, with trim code 4, the trim code of trim/codes.spice for every process in these runs. Stages 1 and 2 are simulated as the netlist extracted from the drawn stage_full (capacitance only) wherever the table says extracted, and every other block from its schematic with estimated wire loads. The model's noise is an estimate from kT/C and the OTAs' .noise, since ngspice has no periodic noise analysis.
+Conditions are those of the corners below, with trim code 1, the code that `make trim` wrote for every process. Stages 1 and 2 are simulated as the netlist extracted from the drawn stage_full (capacitance only) wherever the table says extracted, and every other block from its schematic with estimated wire loads. The model's noise is an estimate from kT/C and the OTAs' .noise, since ngspice has no periodic noise analysis.
 
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|
@@ -114,24 +116,25 @@ Conditions are those of the corners below, with trim code 4, the trim code of tr
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.649 LSB | | | extracted | CI |
+| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.626 LSB | | | extracted | CI |
 | ramp, worst code error of 40 conversions across full scale | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | extracted | CI |
-| residue, stage one at the end of amplification | 2 mV | 1.238 mV | 1.142 mV | 1.830 mV | extracted | CI |
-| residue_mismatch, worst of ten samples | 2 mV | 1.581 mV | | | extracted | CI |
-| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.297 mV | 1.206 mV | 1.876 mV | extracted | CI |
-| model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1547 LSB | not run | not run | model | M1 |
-| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.539 dB | not run | not run | model | M1 |
-| model_agreement, stage-one residue, model against transistors | 1 mV | 0.3862 mV | not run | not run | model and extracted | M1 |
-| noise estimate of stage one, referred to its input (kT/C and .noise) | | 144.0 uV | not run | not run | model | M1 |
+| residue, stage one at the end of amplification | 2 mV | 1.138 mV | 1.108 mV | 1.707 mV | extracted | CI |
+| residue_mismatch, worst of ten samples | 2 mV | 1.566 mV | | | extracted | CI |
+| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.187 mV | 1.179 mV | 1.787 mV | extracted | CI |
+| model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1389 LSB | 0.2320 LSB | 0.3123 LSB | model | CI |
+| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.555 dB | 48.394 dB | 48.389 dB | model | CI |
+| model_agreement, stage-one residue, model against transistors | 1 mV | 0.384 mV | 0.375 mV | 0.505 mV | model and extracted | CI |
+| model_trim_code, codes between the search at tt and the committed code | 0 | 0 | | | model | CI |
+| noise estimate of stage one, referred to its input (kT/C and .noise) | | 142.5 uV | 134.8 uV | 157.1 uV | model | CI |
 
-The ramp levels sit at code centres, so a correct code has no error. In run M1 the bench exited with an error after printing these figures, because of the trim-code difference described under Trim, so signoff gave the model rows no verdict. CI runs the model bench at ss_cold and ff_hot, and no run of it at those corners was made for this datasheet.
+The ramp levels sit at code centres, so a correct code has no error. The model's parameters come from block runs at each corner (stage one alone at codes 0 to 7, its comparators, the flash and the OTAs' .noise), and its stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, since stage_scaled has no block run of its own.
 
 ### Blocks
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| stability_dm, worst OTA and phase | 60 deg | 76.69 deg | 65.35 deg | 77.01 deg | schematic | CI |
-| stability_cm, worst OTA and phase | 45 deg | 91.99 deg | 93.76 deg | 91.68 deg | schematic | CI |
+| stability_dm, worst OTA and phase | 60 deg | 76.97 deg | 67.54 deg | 76.82 deg | schematic | CI |
+| stability_cm, worst OTA and phase | 45 deg | 91.42 deg | 92.78 deg | 91.28 deg | schematic | CI |
 | clkgen non-overlap, shortest to longest | 1.5 to 5 ns | 2.103 to 3.538 ns | 3.019 to 4.801 ns | 1.682 to 2.906 ns | schematic, extracted stage_full loads | CI |
 | clkgen early-to-late gap | 0.6 ns | 0.935 ns | 1.197 ns | 0.761 ns | schematic, extracted stage_full loads | CI |
 | comparator offset sigma, ten samples, high and low | 15 mV | 8.35 and 7.60 mV | | | extracted | CI |
@@ -145,11 +148,11 @@ The drawn comparators are slower than their schematic and remember earlier decis
 
 | Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|
-| logic_bench, failed checks around the model | 0 | 0 of 29,735 codes checked | RTL | L1 |
-| logic_reset, unknown outputs after reset | 0 | 0 | RTL | L1 |
-| flow_violations, routing and DRC | 0 | 0 | layout of the logic | F1 |
-| flow_setup, worst slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 33.797 ns | layout of the logic | F1 |
-| flow_hold, the same | 0 ns | 0.163 ns | layout of the logic | F1 |
+| logic_bench, failed checks around the model | 0 | 0 of 29,735 codes checked | RTL | CI |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL | CI |
+| flow_violations, routing and DRC | 0 | 0 | layout of the logic | CI |
+| flow_setup, worst slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | 33.734 ns | layout of the logic | CI |
+| flow_hold, the same | 0 ns | 0.165 ns | layout of the logic | CI |
 
 The logic has no LVS, because the flow's LVS step does not run as installed.
 
@@ -157,18 +160,18 @@ The logic has no LVS, because the flow's LVS step does not run as installed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| power while converting, every supply, reference and IBIAS | 6 mW | 1.764 mW | | | extracted | CI |
-| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.446 uA | 0.245 uA | 1.712 uA | extracted | CI |
+| power while converting, every supply, reference and IBIAS | 6 mW | 1.485 mW | | | extracted | CI |
+| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.502 uA | 0.288 uA | 1.742 uA | extracted | CI |
 
-The power row leaves out the logic, which runs in d_cosim and draws no current there. In power-down only the EN synchroniser sees CLK, and the bias lines are clamped off.
+The convert and powerdown runs take the logic as its Yosys netlist on the kit's SPICE cells, so both rows include it; the other whole-macro runs co-simulate it in Icarus. In power-down only the EN synchroniser sees CLK, the logic's clock and reset stay within 7 uV of ground, and the bias lines are clamped off.
 
 | Power-down current at ff_hot and 85 C, by block | Current (uA) | Run |
 |---|---|---|
 | flash2, three comparators | 0.245 | CI |
 | each of stages 1 to 6, two comparators each | 0.164 | CI |
-| clkgen | 0.481 | CI |
-| output buffers, bias and logic | 0.003 | CI |
-| whole macro, every pin | 1.712 | CI |
+| clkgen | 0.499 | CI |
+| output buffers, bias and logic (logic 0.012) | 0.015 | CI |
+| whole macro, every pin | 1.742 | CI |
 
 ## Area
 
@@ -186,32 +189,32 @@ stage_full, which holds stages 1 and 2, is drawn by layout/stage_full.tcl and me
 | stage_full, stages 1 and 2 | 2 | 40,311 | 80,622 | drawn, 136.19 x 295.98 um |
 | stage_scaled, stages 3 to 6 | 4 | 17,753 | 71,014 | capacitor array x 0.249, OTA x 0.364 |
 | flash2 | 1 | 4,464 | 4,464 | three comparators of stage_full |
-| bias | 1 | 4,354 | 4,354 | stage_full's OTA x 0.477 |
+| bias | 1 | 4,596 | 4,596 | stage_full's OTA x 0.504 |
 | clkgen and output buffers | 1 | 1,533 | 1,533 | 843 um2 of kit cells |
-| logic | 1 | 2,512 | 2,512 | die of the flow, 50.12 x 50.12 um |
-| Sum of blocks | | | 164,499 | |
+| logic | 1 | 2,561 | 2,561 | die of the flow, 50.61 x 50.61 um |
+| Sum of blocks | | | 164,790 | |
 
 The sum leaves out the wiring between blocks and the reference, supply and clock distribution of the top level, so the macro will be larger than 0.165 mm2.
 
 ## Plots
 
-The plots are drawn by `make plots`, which installs matplotlib into a venv under build/ and runs doc/plots.py on the run folders of M1 and W1. No figure in them is typed in.
+The plots are drawn by `make plots`, which installs matplotlib into a venv under build/ and runs doc/plots.py on the CI run's folders of the model bench at tt and of the wake bench at tt (run P1). No figure in them is typed in.
 
 ![Stage-one residue error](residue_error.png)
 
-Stage one's residue error against 2 Vin - D Vref at trim code 4 and tt, from the transistor block run of stage_full (extracted) inside the model bench and from the model's own residue at the same inputs and decisions (run M1). The dotted lines mark the decision levels.
+Stage one's residue error against 2 Vin - D Vref at trim code 1 and tt, from the transistor block run of stage_full (extracted) inside the model bench and from the model's own residue at the same inputs and decisions (run CI). The dotted lines mark the decision levels.
 
 ![Model DNL](model_dnl.png)
 
-The model's DNL at trim code 4 and tt, from its slow-ramp histogram (run M1).
+The model's DNL at trim code 1 and tt, from its slow-ramp histogram (run CI).
 
 ![Model spectrum](model_spectrum.png)
 
-The model's spectrum of a coherent 4.978 MHz tone at -1 dBFS, 4096 points, at trim code 4 and tt, with its SNDR (run M1).
+The model's spectrum of a coherent 4.978 MHz tone at -1 dBFS, 4096 points, at trim code 1 and tt, with its SNDR (run CI).
 
 ![Wake sequence](wake.png)
 
-EN, the preset, DVALID and the code on D at each CLK falling edge during a wake at tt with every CMFB node starting at VSSA, on the whole macro with stage_full extracted (run W1). The input sits at the centre of code 200.
+EN, the preset, DVALID and the code on D at each CLK falling edge during a wake at tt with every CMFB node starting at VSSA, on the whole macro with stage_full extracted (run CI). The input sits at the centre of code 200.
 
 ![stage_full layout](stage_full_layout.png)
 
@@ -221,12 +224,8 @@ The layout of stage_full, rendered by `make layout-png` (layout/plot.py) and las
 
 | Run | Command | Commit | CPU |
 |---|---|---|---|
-| CI | `bash .ci/run` in a fresh clone: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF PASS | 0a86dd0 | 330 run-minutes of ngspice, 39.7 minutes of wall time on 8 cores |
-| M1 | `signoff sim signoff/adc.toml model --corner tt --samples 0 --out build/model_tt` | 2d5d1b3 | 279 s |
-| W1 | `signoff sim signoff/adc.toml wake --corner tt --samples 0 -j 2 --out build/wake_tt`, both CMFB starts | 2d5d1b3 | 1,960 s for both runs, 16.5 minutes of wall time each |
-| L1 | `signoff sim signoff/adc.toml logic --out build/logic_run` | 2d5d1b3 | 5.6 s |
-| F1 | `signoff sim signoff/adc.toml flow --out build/flow_run` | 2d5d1b3 | 97.6 s on two threads |
-| A1 | `make area`, which runs `$PYTHON_EXE doc/area.py --flow-log build/flow_run/spec/flow/tt/command.log` on the layout drawn by `make layout` | ba1dd0b | under 1 s |
-| P1 | `make plots`, which runs doc/plots.py on the run folders of M1 and W1 (tt_cmfb_start_0) | ba1dd0b | 2 s |
+| CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF PASS | 6982d98 | see doc/cpu_time.md |
+| A1 | `make area FLOW_LOG=...`, which runs `$PYTHON_EXE doc/area.py` on the layout drawn by `make layout` and the flow bench's log of run CI | 6982d98 | under 1 s |
+| P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 6982d98 | 2 s |
 
-After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots, the model figures and the wake steps are refreshed by remaking the run folders of M1 and W1 and running `make plots`, which prints every figure that it draws.
+After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots and the wake steps are refreshed by `make plots` on that run's folders, which prints every figure that it draws.

@@ -71,6 +71,8 @@ Each entry is a design failure met while building odile-stage, with its cause an
 10. The 0.36 mV residue offset comes from the drawn stage_full, and about half of it from the auto-zero clock. At tt the residue bench gives an offset of -0.002 mV and an error of 0.53 mV with the schematic stage_full, against 0.355 mV and 1.207 mV with the extracted one (`signoff sim signoff/adc.toml residue --corner tt --samples 0`, with and without `--schematic`, commit c1a5bf0). In the first channel of the cell the top-plate tracks overlap across the axis, because the input pair is interdigitated, so xp takes the level next to the lower tracks (pse, vssa and the tail) and xn the level above it. The extraction couples pse 0.766 fF to xp and 0.724 fF to xn, and the tail 4.15 and 3.71 fF. Plain ngspice of the same tt deck with the pse coupling of xp set to that of xn moved the offset to 0.184 mV and the error to 1.037 mV, while setting xp's couplings to the tail, vssa and the pair drains to xn's left the offset at 0.346 mV. The clocks ps, ps_b, pa and pa_b also couple unevenly to the two outputs and the CMFB nodes (ps 1.57 fF to voutp against 0.43 fF to voutn), and their share of the rest was not measured. A wire plan whose P and N halves are mirror images, with a static net between each top plate and the clock tracks, is the fix, and it is not drawn yet.
 11. The extracted stage_full's residue gain error (-0.247 % at tt, against -0.104 % on the schematic stage_full) and the spread of the mismatch samples were split up in plain ngspice reruns of the residue decks. Taking the two 0.40 fF couplings between each top plate and its own output (xp to voutp, xn to voutn), which act as extra feedback capacitance, out of the extracted netlist of the CI run of 78fb801 gives 0.946 mV and -0.155 % at tt, against 1.238 mV and -0.247 % with them. On the schematic stage_full (`signoff sim signoff/adc.toml residue --corner tt --samples 2 --schematic`) samples 1 and 2 read 0.635 and 0.660 mV at 921.8 and 942.0 mV of output common mode, against 0.524 mV and 911.6 mV without mismatch. With the mismatch switched on inside one subcircuit only (a .param MC_MM_SWITCH in that subcircuit's definition, which keeps every draw; a wrapper around single extracted devices does not, since sample 1 with every wrapper left on read 3.505 mV against 1.643 mV), the bias cell alone puts sample 1 at 920.4 mV and sample 2 at 938.2 mV of common mode, while ota_full, the switches, stage_full's own capacitors and auto-zero switches, and clkgen move sample 1 by 1.2 mV at most. In the bias-only runs vcmref and vbp move by 1.3 mV at most, but vbn by -4.9 and -13.2 mV and vbcn by -22.4 and +27.0 mV. The common mode thus follows vbn, the gate of every OTA's tail: the CMFB has to carry the tail current that the bias cell's replica sets, and it moves the output common mode to do so. A larger tail replica and vbcn leg in the bias cell, and less coupling from each top plate to its output in the drawing (or Cs enlarged to match it), come next; neither is run yet.
 12. stage_full's own configuration reads a higher residue error than the whole-macro configuration on the same extraction: 1.297 against 1.238 mV at tt, 1.206 against 1.142 mV at ss_cold and 1.876 against 1.830 mV at ff_hot (`signoff run signoff/stage_full.toml` on commit e079ba0, and `signoff sim signoff/adc.toml residue --corner CORNER --samples 0` on commit 9baf254). Both run the same leaves and the same extracted stage_full, and differ only in clkgen's kit cells. signoff takes the kit cells inside a cell listed by its schematic from the kit's SPICE netlists, which give only width and length, and it extracts the kit cells that a testbench instantiates itself from the kit's layout, with their junction areas and internal wiring. In the standalone testbench clkgen is part of the bench, so its flops, delay cells and drivers are extracted. The standalone deck run with every kit cell taken from the kit's SPICE (plain ngspice of the signoff run folder) reads the whole-macro figures exactly (1.238 mV, offset 0.305 mV, gain error -0.2471 %), and with only clkgen's cells extracted it reads the standalone ones (1.298 mV). The extracted cells lengthen the gap from ph1e falling to ph2e rising from 2.96 to 3.91 ns at tt, from 4.05 to 5.53 ns at ss_cold and from 2.40 to 3.14 ns at ff_hot, and slow the phase edges from 54 to about 70 ps (20 to 80 %), so stage one amplifies 0.93 ns less at tt before its residue is taken. The cells' own wiring gives about three quarters of the longer gap and the junction areas the rest. The extracted cells are the closer model of the drawn macro, so the whole-macro rows that depend on clkgen's timing, the clkgen non-overlap rows among them, are taken with a clock generator that runs faster than its cells will. The clkgen bench has not been run with extracted kit cells yet, and its longest non-overlap reads 4.801 ns at ss_cold against the 5 ns maximum.
+13. With the logic as gates, the first powerdown run read 213.9 uA at tt. The operating point, reached by gmin stepping, had left stage one's low comparator (89 uA) and the flash's middle SR latch (117 uA) at their unstable balance points, and Gear at 0.5 ns steps damps the regenerating mode, so the transient held them there. A single comparator set to that point by a nodeset stayed there under Gear at 0.5 and 0.2 ns, resolved at 0.1 ns at tt and only at 0.05 ns at ff_hot, and resolved under the trapezoidal rule, which read clkgen's CLK-driven current 12 % low on the macro (264 against 300 nA). The powerdown deck now holds its steps under 40 ps for the first 4 ns with the corners of a pulse source, and every block but clkgen and the logic reads within 2 nA of the d_cosim run (`signoff sim signoff/adc.toml powerdown --samples 0` on branch commit 1181bbb). clkgen's CLK-driven current depends on the step ceiling (352, 310 and 300 nA at 0.2, 0.1 and 0.05 ns at tt), so the row's figure carries about 0.05 uA of that error.
+14. With the logic as gates, four of the sixteen convert codes moved by one LSB (conversions 3, 6, 8 and 16) and the worst error went from 0.649 to 0.637 LSB. The gates capture every stage bit with at least 46.9 ns of setup and 50.7 ns of hold, every marked code equals the code formed from the stage bits, and the same four codes move with the logic on an ideal supply of its own, so the logic is not the cause. Whether the heavier load on clkgen's logic_clk buffer (37 flop clock pins in place of 10 fF) or the time-step sequence moves the stage decisions is not isolated.
 
 ## Model and trim
 
