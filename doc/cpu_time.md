@@ -1,27 +1,56 @@
 # CPU time
 
-Every ngspice run is single-threaded, and `signoff run` starts as many runs at once as the machine has cores. `make check` runs `signoff/stage_full.toml` on two cores beside `signoff/adc.toml`, so that its three residue runs fill the cores that adc.toml leaves idle behind its ramps. The times below come from the CI run of commit 0a86dd0 on 2026-12-22 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, with nothing else running). The whole CI run took 39.7 minutes of wall time (2,384 s). Its spec check of adc.toml took 39.1 minutes, and stage_full.toml's 13.0 minutes beside it. Each time in the table is the wall time of one run, from the writing of its deck to the end of its log, while eight to ten runs shared the cores. The 54 ngspice runs add up to 330 run-minutes, and the model check, the reset test and the layout checks take under a minute each.
+Every ngspice run is single-threaded, and `signoff run` starts as many runs at once as the machine has cores. `make check` runs `signoff/stage_full.toml` on two cores beside `signoff/adc.toml`, so that its three residue runs fill the cores that adc.toml leaves idle behind its ramps. The times below come from the CI run of commit 6982d98 on 2026-12-22 (`bash .ci/run` in a fresh clone with an empty HOME on the 8-core development machine, with nothing else running). The whole CI run took 59.6 minutes of wall time. Its spec check of adc.toml took 54.5 minutes (3,269 s), the planted faults 4.8 minutes (290 s) after it, and stage_full.toml's configuration 16.5 minutes beside them. Each time in the table is the wall time of one run, from the writing of its deck to the end of its log, while eight to eleven runs shared the cores. The runs add up to 460 run-minutes, 434 of them before the model (the model bench, the logic bench, the flow and the faults that rerun them take the other 27).
 
-| Bench | Circuit | Simulated | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| ramp | whole macro, stage_full extracted | 5.0 us | 34.4 min | 36.7 min | 32.1 min |
-| wake, per CMFB start | the same | 2.4 us | 16.2 and 16.4 min | 17.3 and 17.8 min | 12.3 and 12.0 min |
-| convert | the same | 2.7 us | 19.6 min | | |
-| residue | stages 1 and 2 extracted, stage 3, clkgen, bias | 2.2 us | 4.5 min | 4.4 min | 4.3 min |
-| residue, each of ten mismatch samples | the same | 2.2 us | 4.4 to 4.6 min | | |
-| residue of stage_full's own configuration | the same, with the testbench's kit cells extracted | 2.2 us | 6.9 min | 6.9 min | 5.8 min |
-| comparator, and each of ten samples | stage_full extracted, both comparators with the decode | 9.5 us | 1.6 to 1.7 min | 1.7 min | 1.5 min |
-| clkgen | clkgen into two extracted stage_full and four stage_scaled | 0.76 us | 3.4 min | 3.6 min | 3.3 min |
-| powerdown, at 85 C | whole macro, EN low | 1.0 us | 1.1 min | 1.1 min | 1.2 min |
-| loop | two MDACs, transient and AC | 1.1 us | 0.3 min | 0.4 min | 0.3 min |
-| planted fault ota_cascode_wide | loop at every corner | | 0.4 min | 0.4 min | 0.4 min |
-| bias, modelcheck (nine runs), logic, layout checks | block, operating points, RTL, layout | | under 1 min each | | |
+| Bench | Circuit | Simulated | tt | ss_cold | ff_hot | Budget a run |
+|---|---|---|---|---|---|---|
+| ramp | whole macro, stage_full extracted | 5.0 us | 45.3 min | 48.6 min | 42.6 min | 50 |
+| wake, per CMFB start | the same | 2.4 us | 21.5 and 21.1 min | 23.6 and 23.1 min | 17.0 and 16.8 min | 19 |
+| convert, logic as gates | the same | 2.7 us | 23.4 min | | | 35 |
+| residue | stages 1 and 2 extracted, stage 3, clkgen, bias | 2.2 us | 6.8 min | 7.2 min | 6.7 min | 7 |
+| residue, each of ten mismatch samples | the same | 2.2 us | 5.4 to 6.0 min | | | 7 |
+| residue of stage_full's own configuration | the same, with the testbench's kit cells extracted | 2.2 us | 7.7 min | 7.9 min | 8.2 min | 7 |
+| comparator, and each of ten samples | stage_full extracted, both comparators with the decode | 9.5 us | 1.8 min, samples 1.9 to 2.3 | 1.9 min | 1.7 min | 3 |
+| clkgen | clkgen into two extracted stage_full and four stage_scaled | 0.76 us | 4.3 min | 4.3 min | 4.3 min | 5 |
+| powerdown at 85 C, logic as gates | whole macro, EN low | 1.0 us | 2.2 min | 2.4 min | 2.4 min | |
+| loop | two MDACs, transient and AC | 1.1 us | 0.5 min | 0.5 min | 0.5 min | |
+| model, block runs and Icarus | stage one, comparators, flash, ota_full's .noise | | 6.2 min | 6.1 min | 5.9 min | 12 CPU minutes |
+| flow | the logic through OpenROAD, two corners | | 1.5 min | | | 10 with the logic bench |
+| bias, modelcheck (nine runs), logic bench, layout checks | block, operating points, RTL, layout | | under 0.2 min each | | | |
+| fault ota_cascode_wide | loop at every corner | | 0.5 min | 0.5 min | 0.5 min | |
+| fault ota_cascode_short | model bench at every corner | | 2.2 min | 2.4 min | 2.5 min | |
+| faults logic_stage_delay, layout_cf_to_cs | logic bench, LVS | | 0.1 min each | | | |
 
-The ramp at ss_cold is the longest run and sets the floor of the wall time. The ramps and wakes start first, and the residue, comparator and clkgen runs fill the cores behind them.
+The budget column is that of the plan's CPU budget (Verification), in run-minutes. The wakes at tt and ss_cold, the residue at ss_cold and stage_full's own residue runs are over their budget a run by 0.2 to 4.6 minutes, while the total before the model, 434 run-minutes, is under its 480. The ramp at ss_cold is the longest run and sets the floor of the wall time. The ramps, wakes and convert start first, and the residue, model, clkgen and comparator runs fill the cores behind them. The cores were full from the second minute to the 53rd, so the wall time follows the sum of the runs and not only the longest one.
 
-## Against the last landing
+Contention makes up much of each run-minute. On the same machine with nothing else running, the residue at tt took 271 CPU seconds (4.5 minutes, `signoff sim signoff/adc.toml residue --corner tt --samples 0` on bef5f0b), against 6.8 minutes in the CI run.
 
-The CI run of commit 78fb801 took 118 minutes on the 8-core machine that ran that landing's CI, and its runs added up to about 815 run-minutes. The benches that did not change ran 2.0 to 2.4 times faster in this run (ramp 34.4 against 69.6 minutes at tt, residue 4.5 against 10.7, clkgen 3.4 against 8.2, convert 19.6 against 35.5), so most of the difference is the machine. The cuts of this tree are measured as ratios on one machine below. The comparator bench now takes 0.46 of its former CPU time, and no other bench changed its cost. On a machine like the one of the 78fb801 run the same tree would therefore take about 710 run-minutes and, with stage_full's configuration running beside adc.toml, about 95 to 100 minutes of wall time. That is an estimate from the ratios, not a run.
+## Model bench
+
+The model bench runs its four block runs at once when the machine has idle cores, and one after another beside a full sign-off run. On an idle machine its run at tt took 254 CPU seconds and 112 s of wall time (`/usr/bin/time signoff sim signoff/adc.toml model --corner tt --samples 0` on bef5f0b). Its block runs took 1.2 minutes for stage one at codes 0 to 7, 1.6 for the comparators, 0.8 for the flash and 0.4 for the .noise run, 4.0 CPU minutes against the 12 of the budget. The Icarus model and the fits take the rest.
+
+## Logic as gates
+
+The convert and powerdown benches run the logic as its Yosys netlist on the kit's cells. Each was run one at a time on the same tree with d_cosim and with gates, while three to seven other runs shared the machine (`/usr/bin/time` around `signoff sim`, user seconds).
+
+| Run | d_cosim | Gates |
+|---|---|---|
+| convert at tt | 988 s | 814 s |
+| powerdown, each corner at 85 C | 85 to 92 s | 127 to 131 s |
+
+The gates do not slow the convert run, probably because the Icarus co-simulation forces time points of its own. A powerdown run costs about 7 s more for the gates and about 40 s more for the short steps of its first 4 ns, which keep a comparator latch from resting at its balance point (design notes, whole converter). The gate netlist builds in under a second.
+
+## Against the first runs of this landing
+
+CI ran three times on this landing, with the same benches apart from the model bench's scheduling.
+
+| Commit | Wall time | Spec check | Faults | Model block runs |
+|---|---|---|---|---|
+| 154d6f3 | 56.3 min | 2,832 s | 525 s | one after another |
+| 3443069 | 67.3 min | 3,626 s | 393 s | always at once, which crowded the spec check |
+| 6982d98 | 59.6 min | 3,269 s | 290 s | at once only on idle cores |
+
+The values.csv of 3443069 and 6982d98 are identical. The same machine ran the unchanged benches 10 to 25 % slower in this landing's runs than in the CI run of 0a86dd0 (ramp at ss_cold 48.6 against 36.7 minutes, wake at ss_cold 23.6 against 17.8), so the spread between runs of one tree is of the same order as the cuts the plan asks for. On a machine twice as slow, 6982d98 would take about 120 minutes, which is at the limit of CI. The cuts that remain are listed at the end.
 
 ## Comparator bench
 
@@ -41,10 +70,6 @@ The thresholds are identical in all thirteen runs, and so are the offset sigmas 
 | t_decide10_ns | 82d182b | 2.140 | 2.740 | 1.829 |
 | t_latch10_ns | 9baf254 | 1.792 | 2.255 | 1.552 |
 | t_latch10_ns | 82d182b | 1.793 | 2.255 | 1.553 |
-
-## Residue and wake benches
-
-The residue and wake decks now save clkgen's preset and print its length in CLK cycles, the residue deck's body moved to a file that the residue decks of both configurations include, and the wake deck takes its EN time from a parameter whose default gives the former edge. None of this changes what is simulated apart from the saved node. The figures of this CI run equal those of the CI run of 78fb801: residue 1.238, 1.142 and 1.830 mV at tt, ss_cold and ff_hot, the ten samples 1.522, 1.293, 1.342, 1.293, 1.581, 1.141, 1.192, 1.315, 1.164 and 1.330 mV, wake 0.900 us at every corner and CMFB start, ramp 0 LSB, convert 0.649 LSB, and every preset three cycles.
 
 ## Integration method
 
@@ -75,3 +100,6 @@ The trapezoidal residue moves with the pattern of its steps and does not settle 
 | The overdrive steps of the comparator bench at a 0.5 ns ceiling | 11 % less CPU in that part, but the crossings moved by up to 12 ps, so it was not adopted |
 | The ramp run split in two runs of 20 conversions, each from its own wake | halves the longest run; the locked ramp row names one bench, so it cannot be split without a second bench that the row does not read |
 | A reduced extraction of stage_full | signoff's extraction keeps every coupling capacitance and one device per finger (396 device instances against 195 devices in LVS); a smaller netlist would have to come from a drawing with fewer fingers, which the matching of the input pair and the switches does not allow |
+| The model bench's comparator block run | the comparator bench already simulates the same comparators at each corner; the model could read its thresholds from a ramp without the overdrive steps, about 0.7 CPU minutes a corner |
+| stage_full's own configuration at one core | ten runs share eight cores for its first eight minutes; at one core its three residue runs would still end well before the ramps |
+| The wakes at tt and ss_cold, the ss_cold residue and stage_full's own residue over their budget | a cut of how they simulate must leave every figure where it was, shown before and after on one tree |
