@@ -40,17 +40,18 @@ The convert and powerdown benches run the logic as its Yosys netlist on the kit'
 
 The gates do not slow the convert run, probably because the Icarus co-simulation forces time points of its own. A powerdown run costs about 7 s more for the gates and about 40 s more for the short steps of its first 4 ns, which keep a comparator latch from resting at its balance point (design notes, whole converter). The gate netlist builds in under a second.
 
-## Against the first runs of this landing
+## This landing's CI runs
 
-CI ran three times on this landing, with the same benches apart from the model bench's scheduling.
+CI ran four times on this landing, with the same benches apart from the model bench's scheduling. The run of 57ebca4 has the code of 6982d98.
 
 | Commit | Wall time | Spec check | Faults | Model block runs |
 |---|---|---|---|---|
 | 154d6f3 | 56.3 min | 2,832 s | 525 s | one after another |
 | 3443069 | 67.3 min | 3,626 s | 393 s | always at once, which crowded the spec check |
 | 6982d98 | 59.6 min | 3,269 s | 290 s | at once only on idle cores |
+| 57ebca4 | 65.1 min | 3,575 s | 310 s | at once only on idle cores |
 
-The values.csv of 3443069 and 6982d98 are identical. The same machine ran the unchanged benches 10 to 25 % slower in this landing's runs than in the CI run of 0a86dd0 (ramp at ss_cold 48.6 against 36.7 minutes, wake at ss_cold 23.6 against 17.8), so the spread between runs of one tree is of the same order as the cuts the plan asks for. On a machine twice as slow, 6982d98 would take about 120 minutes, which is at the limit of CI. The cuts that remain are listed at the end.
+The values.csv of 3443069, 6982d98 and 57ebca4 are identical. The run of 57ebca4 (`bash .ci/run` in a fresh clone, 2026-12-22) took 479 CPU minutes and 490 run-minutes, with the ramp at ss_cold at 51.6 run-minutes, over its budget of 50, the wakes at 18.8 to 21.5 and the ten residue samples at 6.5 to 8.4. The same machine ran the unchanged benches 10 to 25 % slower in this landing's runs than in the CI run of 0a86dd0 (ramp at ss_cold 48.6 against 36.7 minutes, wake at ss_cold 23.6 against 17.8), so the spread between runs of one tree is of the same order as the cuts the plan asks for. The same tree took 59.6 and 65.1 minutes on one machine, and on a machine twice as slow it would take 120 to 130 minutes, over the limit of CI. The cuts that remain are listed at the end.
 
 ## Comparator bench
 
