@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. After the first cut a second review read the changed plan and the first-cut netlists, and its findings are rows 13 to 22. A third review read the drawn stage and the CPU budget, and its findings on CI time, stage_full's own configuration, the comparator's memory and the integration method are rows 23 to 26. The two changes that the first cut made to the plan went through the same review and close the table. Each finding below is stated in the project's terms, with the fix that the plan took, the test or run that covers it, and its status in this tree. Status "open" means that the covering run is not built yet or does not pass yet; every open item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. After the first cut a second review read the changed plan and the first-cut netlists, and its findings are rows 13 to 22. A third review read the drawn stage and the CPU budget, and its findings on CI time, stage_full's own configuration, the comparator's memory and the integration method are rows 23 to 26. The two changes that the first cut made to the plan went through the same review and are rows A and B. Rows C and D are faults found after the specification was built. Each finding below is stated in the project's terms, with the fix that the plan took, the test or run that covers it, and its status in this tree. Status "open" means that the covering run is not built yet or does not pass yet; every open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The CMFB output (cmfb) and the load gates (cmfb_gate) are separate ports of ota_full and ota_scaled, joined in the stage netlists.
      - ``stability_cm`` row; every whole-macro row, which an unjoined port would fail.
      - met: every whole-macro row and the CM rows pass
+   * - C
+     - The datasheet left EN at power-up unstated, took its power-down figures from kit cells without junctions or wiring without saying so, and gave the aperture delay without its reference edge.
+     - minor
+     - EN held low until the supplies settle; the kit cells named; the delay referred to ph1e and CLK.
+     - Datasheet and README.
+     - met

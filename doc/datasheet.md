@@ -31,7 +31,7 @@ In power-down (EN low) every bias line is clamped to its off rail and the clocks
 | VCM | analog in | 0.90 V | input, output and OTA input common mode |
 | IBIAS | analog in | 10 uA into the macro | bias reference current |
 | CLK | digital in | 0 to VDDD, 10 MHz, 50 % duty | sample clock |
-| EN | digital in | 0 to VDDD, asynchronous | high converts, low is power-down and resets the logic |
+| EN | digital in | 0 to VDDD, asynchronous | high converts, low is power-down and resets the logic; hold low until the supplies, references and IBIAS have settled (Wake sequence) |
 | TRIM[2:0] | digital in | 0 to VDDD, static | tail-current trim code, see Trim |
 | D[7:0] | digital out | 0 to VDDD | output code, offset binary |
 | DVALID | digital out | 0 to VDDD | high while D holds the code of a sample taken after wake |
@@ -49,14 +49,14 @@ Stage one samples on the falling edge of its early phase ph1e, which follows a f
 |---|---|---|
 | Latency, sampling edge (ph1e falling) to the CLK edge that launches the code | 3.49 CLK cycles | CI |
 | Latency in the logic bench, from the stand-in's sampling edge | 3.5 CLK cycles | CI |
-| Aperture delay, fitted to 16 near-Nyquist conversions (bounded to 0 to 5 ns) | 1.1 ns | CI |
+| Aperture delay: the effective sampling instant precedes ph1e's falling edge by this time, about 0.4 ns before the CLK falling edge at tt (fit to 16 near-Nyquist conversions, bounded to 0 to 5 ns) | 1.1 ns | CI |
 | CLK falling to ph1e falling, tt, median of the run | 0.70 ns | CI, read by P1 |
 
 DVALID is launched on the same CLK edge as the code that it marks, and travels through the same alignment delays as stage one's decisions. It rises with the code of the first sample taken after the preset and stays high while EN is high. EN low resets the synchroniser, the wake sequencer and the logic asynchronously, so D and DVALID fall to 0 at once and the clocks stop.
 
 ### Wake sequence
 
-EN passes a two-flop synchroniser on CLK rising edges. The synchronised enable starts the gated clock and raises the preset, which is held for three CLK cycles. The first sample is taken at the CLK falling edge after the preset ends, and its code leaves with DVALID 3.5 cycles later.
+EN must be held low until VDDA, VDDD, VREFP, VREFN, VCM and IBIAS have settled, because EN low is the only reset of the synchroniser, the wake sequencer and the logic. Codes of samples taken while the supplies ramp with EN high can be marked valid and be wrong. EN passes a two-flop synchroniser on CLK rising edges. The synchronised enable starts the gated clock and raises the preset, which is held for three CLK cycles. The first sample is taken at the CLK falling edge after the preset ends, and its code leaves with DVALID 3.5 cycles later.
 
 | Step, tt, CMFB nodes starting at VSSA, EN 50 ps before a CLK rising edge | Time after EN (us) | Run |
 |---|---|---|
@@ -163,7 +163,7 @@ The logic has no LVS, because the flow's LVS step does not run as installed.
 | power while converting, every supply, reference and IBIAS | 6 mW | 1.485 mW | | | extracted | CI |
 | powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.502 uA | 0.288 uA | 1.742 uA | extracted | CI |
 
-The convert and powerdown runs take the logic as its Yosys netlist on the kit's SPICE cells, so both rows include it; the other whole-macro runs co-simulate it in Icarus. In power-down only the EN synchroniser sees CLK, the logic's clock and reset stay within 7 uV of ground, and the bias lines are clamped off.
+The convert and powerdown runs take the logic as its Yosys netlist on the kit's SPICE cells, so both rows include it; the other whole-macro runs co-simulate it in Icarus. Both runs take the kit cells of clkgen and of the logic from the kit's SPICE netlists, without junctions or wiring, so the power-down figures leave out part of the EN synchroniser's clocked current. In power-down only the EN synchroniser sees CLK, the logic's clock and reset stay within 7 uV of ground, and the bias lines are clamped off.
 
 | Power-down current at ff_hot and 85 C, by block | Current (uA) | Run |
 |---|---|---|
@@ -172,6 +172,8 @@ The convert and powerdown runs take the logic as its Yosys netlist on the kit's 
 | clkgen | 0.499 | CI |
 | output buffers, bias and logic (logic 0.012) | 0.015 | CI |
 | whole macro, every pin | 1.742 | CI |
+
+These figures take the kit cells of clkgen and the logic from the kit's SPICE netlists, without junctions or wiring, so the clkgen figure leaves out part of the EN synchroniser's clocked current.
 
 ## Area
 
