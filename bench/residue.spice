@@ -1,4 +1,8 @@
 odile-stage residue: stage-one residue at the end of amplification, sixteen inputs
+
+* ends 10 mV inside full scale
+.param end_input = 0.245
+
 .include $ROOT/trim/codes.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/residue_body.spice

@@ -2,11 +2,12 @@
 ven en_src 0 pwl(0 0 50n 0 51n {vdd})
 ren en_src en 50
 
-* both ends of full scale and either side of both decision levels at +-125 mV
+* either side of both decision levels at +-125 mV, and both ends at end_input from VCM
+* on each side, which the deck sets
 vsrcp srcp 0 pwl(
 + 0 0.9
-+ 501.5n 0.9000 502.5n 0.6550
-+ 601.5n 0.6550 602.5n 0.7000
++ 501.5n 0.9000 502.5n {0.9 - end_input}
++ 601.5n {0.9 - end_input} 602.5n 0.7000
 + 701.5n 0.7000 702.5n 0.7500
 + 801.5n 0.7500 802.5n 0.8000
 + 901.5n 0.8000 902.5n 0.8325
@@ -20,12 +21,12 @@ vsrcp srcp 0 pwl(
 + 1701.5n 0.9675 1702.5n 1.0000
 + 1801.5n 1.0000 1802.5n 1.0500
 + 1901.5n 1.0500 1902.5n 1.1000
-+ 2001.5n 1.1000 2002.5n 1.1450
++ 2001.5n 1.1000 2002.5n {0.9 + end_input}
 + )
 vsrcn srcn 0 pwl(
 + 0 0.9
-+ 501.5n 0.9000 502.5n 1.1450
-+ 601.5n 1.1450 602.5n 1.1000
++ 501.5n 0.9000 502.5n {0.9 + end_input}
++ 601.5n {0.9 + end_input} 602.5n 1.1000
 + 701.5n 1.1000 702.5n 1.0500
 + 801.5n 1.0500 802.5n 1.0000
 + 901.5n 1.0000 902.5n 0.9675
@@ -39,7 +40,7 @@ vsrcn srcn 0 pwl(
 + 1701.5n 0.8325 1702.5n 0.8000
 + 1801.5n 0.8000 1802.5n 0.7500
 + 1901.5n 0.7500 1902.5n 0.7000
-+ 2001.5n 0.7000 2002.5n 0.6550
++ 2001.5n 0.7000 2002.5n {0.9 - end_input}
 + )
 rinp srcp inp 50
 rinn srcn inn 50

@@ -12,6 +12,10 @@ odile-stage residue of the drawn stage_full: neighbours as parts of the testbenc
 .include $ROOT/build/xschem/sw_reset.spice
 .include $ROOT/build/xschem/sw_ref.spice
 .include $ROOT/trim/codes.spice
+
+* ends 10 mV inside full scale
+.param end_input = 0.245
+
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/residue_body.spice
 .end
