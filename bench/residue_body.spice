@@ -4,43 +4,46 @@ ren en_src en 50
 
 * either side of both decision levels at +-125 mV, and both ends at end_input from VCM
 * on each side, which the deck sets
+* each level starts 4 ns after a CLK rising edge, once stage two has taken its sample, because
+* a step in the last nanosecond of amplification feeds through the open sampling switches
+* onto the held bottom plates and moves the residue by up to 0.4 mV
 vsrcp srcp 0 pwl(
 + 0 0.9
-+ 501.5n 0.9000 502.5n {0.9 - end_input}
-+ 601.5n {0.9 - end_input} 602.5n 0.7000
-+ 701.5n 0.7000 702.5n 0.7500
-+ 801.5n 0.7500 802.5n 0.8000
-+ 901.5n 0.8000 902.5n 0.8325
-+ 1001.5n 0.8325 1002.5n 0.8425
-+ 1101.5n 0.8425 1102.5n 0.8700
-+ 1201.5n 0.8700 1202.5n 0.8950
-+ 1301.5n 0.8950 1302.5n 0.9100
-+ 1401.5n 0.9100 1402.5n 0.9350
-+ 1501.5n 0.9350 1502.5n 0.9575
-+ 1601.5n 0.9575 1602.5n 0.9675
-+ 1701.5n 0.9675 1702.5n 1.0000
-+ 1801.5n 1.0000 1802.5n 1.0500
-+ 1901.5n 1.0500 1902.5n 1.1000
-+ 2001.5n 1.1000 2002.5n {0.9 + end_input}
++ 505.5n 0.9000 506.5n {0.9 - end_input}
++ 605.5n {0.9 - end_input} 606.5n 0.7000
++ 705.5n 0.7000 706.5n 0.7500
++ 805.5n 0.7500 806.5n 0.8000
++ 905.5n 0.8000 906.5n 0.8325
++ 1005.5n 0.8325 1006.5n 0.8425
++ 1105.5n 0.8425 1106.5n 0.8700
++ 1205.5n 0.8700 1206.5n 0.8950
++ 1305.5n 0.8950 1306.5n 0.9100
++ 1405.5n 0.9100 1406.5n 0.9350
++ 1505.5n 0.9350 1506.5n 0.9575
++ 1605.5n 0.9575 1606.5n 0.9675
++ 1705.5n 0.9675 1706.5n 1.0000
++ 1805.5n 1.0000 1806.5n 1.0500
++ 1905.5n 1.0500 1906.5n 1.1000
++ 2005.5n 1.1000 2006.5n {0.9 + end_input}
 + )
 vsrcn srcn 0 pwl(
 + 0 0.9
-+ 501.5n 0.9000 502.5n {0.9 + end_input}
-+ 601.5n {0.9 + end_input} 602.5n 1.1000
-+ 701.5n 1.1000 702.5n 1.0500
-+ 801.5n 1.0500 802.5n 1.0000
-+ 901.5n 1.0000 902.5n 0.9675
-+ 1001.5n 0.9675 1002.5n 0.9575
-+ 1101.5n 0.9575 1102.5n 0.9300
-+ 1201.5n 0.9300 1202.5n 0.9050
-+ 1301.5n 0.9050 1302.5n 0.8900
-+ 1401.5n 0.8900 1402.5n 0.8650
-+ 1501.5n 0.8650 1502.5n 0.8425
-+ 1601.5n 0.8425 1602.5n 0.8325
-+ 1701.5n 0.8325 1702.5n 0.8000
-+ 1801.5n 0.8000 1802.5n 0.7500
-+ 1901.5n 0.7500 1902.5n 0.7000
-+ 2001.5n 0.7000 2002.5n {0.9 - end_input}
++ 505.5n 0.9000 506.5n {0.9 + end_input}
++ 605.5n {0.9 + end_input} 606.5n 1.1000
++ 705.5n 1.1000 706.5n 1.0500
++ 805.5n 1.0500 806.5n 1.0000
++ 905.5n 1.0000 906.5n 0.9675
++ 1005.5n 0.9675 1006.5n 0.9575
++ 1105.5n 0.9575 1106.5n 0.9300
++ 1205.5n 0.9300 1206.5n 0.9050
++ 1305.5n 0.9050 1306.5n 0.8900
++ 1405.5n 0.8900 1406.5n 0.8650
++ 1505.5n 0.8650 1506.5n 0.8425
++ 1605.5n 0.8425 1606.5n 0.8325
++ 1705.5n 0.8325 1706.5n 0.8000
++ 1805.5n 0.8000 1806.5n 0.7500
++ 1905.5n 0.7500 1906.5n 0.7000
++ 2005.5n 0.7000 2006.5n {0.9 - end_input}
 + )
 rinp srcp inp 50
 rinn srcn inn 50
