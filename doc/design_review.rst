@@ -187,3 +187,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - EN held low until the supplies settle; the kit cells named; the delay referred to ph1e and CLK.
      - Datasheet and README.
      - met
+   * - D
+     - At 85 C and 1.71 V, ends at full scale, the residue read 2.061 and 2.105 mV at ss and ff, with ota_full's PMOS cascodes 6 mV from triode.
+     - serious
+     - Wider vbcp diode; testbench inputs step after stage two samples.
+     - ``signoff/hot_low.toml``.
+     - met: 1.619 to 1.784 mV (CI run of 8687967)

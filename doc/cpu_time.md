@@ -104,3 +104,7 @@ The trapezoidal residue moves with the pattern of its steps and does not settle 
 | The model bench's comparator block run | the comparator bench already simulates the same comparators at each corner; the model could read its thresholds from a ramp without the overdrive steps, about 0.7 CPU minutes a corner |
 | stage_full's own configuration at one core | ten runs share eight cores for its first eight minutes; at one core its three residue runs would still end well before the ramps |
 | The wakes at tt and ss_cold, the ss_cold residue and stage_full's own residue over their budget | a cut of how they simulate must leave every figure where it was, shown before and after on one tree |
+
+## CI run of 8687967
+
+The CI run of commit 8687967 on 2026-12-23 took 90.6 minutes of wall time and 673 CPU minutes (`/usr/bin/time bash .ci/run` in a fresh clone with an empty HOME). Its spec check of adc.toml took 4,905 s and the planted faults 505 s after it, while stage_full.toml and the new signoff/hot_low.toml, three residue runs of stage_full alone at 1.71 V and 85 C with their layout checks, ran beside it on two cores each (1,419 and 1,423 s of spec check). That is 25 to 31 minutes more than the runs of 6982d98 and 57ebca4 and over the plan's 70 minutes, and the share of each bench in the rise has not been read from the run folders yet. The table above is that of 6982d98.

@@ -2,7 +2,7 @@
 
 The shortest bench of each block runs once, outside CI, at the crossings that the specification's ranges of process, supply, temperature and passives allow. Each figure is on transistors, with stage_full extracted from its layout and every other block from its schematic, and with the trim code that trim/codes.spice gives the process.
 
-This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit 9d812b3, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit 6a34ed9, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 ## Corners
 
@@ -22,12 +22,12 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| bias.settle_ns_vbn | 164.178 | 153.655 | 159.26 | 173.123 | 151.619 |
-| bias.settle_ns_vbcn | 204.16 | 197.853 | 195.886 | 206.324 | 199.406 |
-| bias.settle_ns_vbcp | 190.879 | 180.163 | 187.137 | 187.001 | 182.307 |
-| bias.settle_ns_vbp | 117.604 | 111.818 | 118.057 | 128.95 | 108.504 |
-| bias.settle_ns_vcmref | 171.468 | 163.402 | 178.056 | 170.25 | 173.657 |
-| bias.settle_ns | 204.16 | 197.853 | 195.886 | 206.324 | 199.406 |
+| bias.settle_ns_vbn | 197.028 | 184.121 | 192.204 | 209.967 | 181.479 |
+| bias.settle_ns_vbcn | 233.073 | 221.921 | 225.872 | 242.157 | 222.324 |
+| bias.settle_ns_vbcp | 177.962 | 162.227 | 166.041 | 192.937 | 160.359 |
+| bias.settle_ns_vbp | 139.284 | 132.348 | 141.421 | 154.148 | 128.577 |
+| bias.settle_ns_vcmref | 164.969 | 152.994 | 165.176 | 223.057 | 156.272 |
+| bias.settle_ns | 233.073 | 221.921 | 225.872 | 242.157 | 222.324 |
 | clkgen.nonoverlap_min_ns | 2.8619 | 2.0376 | 1.594 | 3.0186 | 1.6804 |
 | clkgen.nonoverlap_max_ns | 4.7197 | 3.5456 | 2.725 | 4.8012 | 2.9065 |
 | clkgen.gap_min_ns | 1.2199 | 0.8968 | 0.7215 | 1.1965 | 0.7615 |
@@ -38,12 +38,12 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 | comparator.offset_low_mv | 24.625 | 19.625 | 25.625 | 31.375 | 24.125 |
 | comparator.t_decide10_ns | 2.804 | 2.071 | 1.635 | 2.741 | 1.829 |
 | comparator.t_latch10_ns | 2.301 | 1.737 | 1.395 | 2.255 | 1.552 |
-| powerdown.i_ua | 0.245713 | 1.20526 | 1.71176 | 0.245014 | 1.71175 |
-| loop.pm_dm_deg | 70.27 | 76.25 | 78.13 | 60.98 | 79.88 |
-| loop.pm_cm_deg | 93.23 | 91.48 | 91.21 | 94.12 | 91.41 |
-| residue.err_mv | 1.819 | 1.810 | 1.207 | 1.716 | 1.672 |
-| residue.offset_mv | 0.356 | 0.308 | 0.278 | 0.392 | 0.279 |
-| residue.gain_error_pct | -0.3036 | -0.3223 | -0.2407 | -0.3071 | -0.2802 |
+| powerdown.i_ua | 0.288508 | 1.28144 | 1.74277 | 0.28778 | 1.74239 |
+| loop.pm_dm_deg | 71.89 | 76.63 | 77.87 | 63.62 | 79.82 |
+| loop.pm_cm_deg | 92.25 | 91.16 | 90.93 | 92.97 | 91.06 |
+| residue.err_mv | 1.784 | 1.710 | 1.230 | 1.394 | 1.808 |
+| residue.offset_mv | 0.370 | 0.319 | 0.227 | 0.392 | 0.289 |
+| residue.gain_error_pct | -0.2972 | -0.3014 | -0.2436 | -0.2687 | -0.2884 |
 | residue.inputs | 16 | 16 | 16 | 16 | 16 |
 | residue.preset_cycles | 3 | 3 | 3 | 3 | 3 |
 
@@ -63,8 +63,8 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 | Stage-one comparator at -Vref/4, threshold offset sigma across the mismatch run | at most 15 | 8.4897 | mV | ss_hot_low, sigma of 10 samples | 8.4897 | 8.4897 | met |
 | Stage-one comparators, strobe to the reference-switch gates through the decode at 10 mV overdrive, within the shortest non-overlap | at most 1.5 | 2.806 | ns | ss_hot_low | 1.635 | 2.806 | missed |
 | Stage-one comparators, strobe to the reference-switch gates through the decode at 1 mV overdrive | at most 3 |  | ns |  |  |  | not measured |
-| Bias cell into the six OTAs, EN to every bias line within 1 % for good, worst line | at most 250 | 206.32 | ns | ss_passives_low | 195.89 | 206.32 | met on the schematic |
-| Stage-one residue at the end of amplification, worst error from ideal | at most 2 | 1.819 | mV | ss_hot_low | 1.207 | 1.819 | met on the schematic |
-| Power-down current at 85 C, every pin, on transistors | at most 5 | 1.7118 | uA | ff_cold_high temp=85 | 0.24501 | 1.7118 | met on the schematic |
-| Phase margin of each OTA's differential loop in its MDAC | at least 60 | 60.98 | deg | ss_passives_low | 60.98 | 79.88 | met on the schematic |
-| Phase margin of each OTA's common-mode feedback loop | at least 45 | 91.21 | deg | ff_cold_high | 91.21 | 94.12 | met on the schematic |
+| Bias cell into the six OTAs, EN to every bias line within 1 % for good, worst line | at most 250 | 242.16 | ns | ss_passives_low | 221.92 | 242.16 | met on the schematic |
+| Stage-one residue at the end of amplification, worst error from ideal | at most 2 | 1.808 | mV | ff_passives_high | 1.23 | 1.808 | met on the schematic |
+| Power-down current at 85 C, every pin, on transistors | at most 5 | 1.7428 | uA | ff_cold_high temp=85 | 0.28778 | 1.7428 | met on the schematic |
+| Phase margin of each OTA's differential loop in its MDAC | at least 60 | 63.62 | deg | ss_passives_low | 63.62 | 79.82 | met on the schematic |
+| Phase margin of each OTA's common-mode feedback loop | at least 45 | 90.93 | deg | ff_cold_high | 90.93 | 92.97 | met on the schematic |

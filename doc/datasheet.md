@@ -39,7 +39,7 @@ In power-down (EN low) every bias line is clamped to its off rail and the clocks
 | VDDD | supply | 1.71 to 1.89 V, 1.80 V typical | digital supply (clkgen, decode, logic, output buffers) |
 | VSSA, VSSD | ground | 0 V | analog and digital grounds |
 
-The whole-macro testbenches drive the references, VCM, the input, CLK, EN and TRIM[2:0] through 50 ohm with 1 ns edges, and IBIAS from a kit PMOS mirror at the supply. Each output was loaded with 20 fF. The macro was verified from -40 to 85 C.
+The whole-macro testbenches drive the references, VCM, the input, CLK, EN and TRIM[2:0] through 50 ohm with 1 ns edges, and IBIAS from a kit PMOS mirror at the supply. Each output was loaded with 20 fF. The corners and crossings of Performance span 1.71 to 1.89 V and -40 to 85 C.
 
 ## Timing
 
@@ -71,7 +71,7 @@ In this run EN missed the first CLK edge, so the synchroniser took two further e
 |---|---|---|---|---|---|---|
 | wake, EN to first correct code, CMFB nodes starting at either rail | 2 us (stretch 1 us) | 0.900 us | 0.900 us | 0.900 us | extracted | CI |
 | wake_preset, CLK rising edges inside the preset | 3 | 3 | 3 | 3 | extracted | CI |
-| bias lines within 1 % of final after EN | 250 ns | 228.0 ns | 247.5 ns | 215.3 ns | schematic | CI |
+| bias lines within 1 % of final after EN | 250 ns | 228.2 ns | 247.6 ns | 215.5 ns | schematic | CI |
 | wake in the logic bench, worst of 912 wakes with EN across the synchroniser's window | | 0.901 us | | | RTL | CI |
 
 A 30 ns low pulse of EN across a CLK falling edge was recorded at every corner on commit c1a5bf0 (`make en-pulse`). No code was marked valid while EN was low, none was wrong, and the first correct code followed the end of the pulse by 0.841 us.
@@ -117,24 +117,30 @@ Conditions are those of the corners below, with trim code 1, the code that `make
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
 | convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.626 LSB | | | extracted | CI |
-| ramp, worst code error of 40 conversions across full scale | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB | extracted | CI |
-| residue, stage one at the end of amplification | 2 mV | 1.138 mV | 1.108 mV | 1.707 mV | extracted | CI |
-| residue_mismatch, worst of ten samples | 2 mV | 1.566 mV | | | extracted | CI |
-| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.187 mV | 1.179 mV | 1.787 mV | extracted | CI |
+| ramp, worst code error of 40 conversions across full scale | 1 LSB | 0.000 LSB | 0.000 LSB | 1.000 LSB | extracted | CI |
+| residue, stage one at the end of amplification | 2 mV | 1.085 mV | 0.964 mV | 1.550 mV | extracted | CI |
+| residue_mismatch, worst of ten samples | 2 mV | 1.524 mV | | | extracted | CI |
+| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.089 mV | 0.983 mV | 1.577 mV | extracted | CI |
+
+The residue testbench's end inputs sit 10 mV inside full scale. The same residue row is also held at 1.71 V and 85 C for each process, with both end inputs at full scale, on stage_full's own testbench (`signoff/hot_low.toml`).
+
+| Row | Limit | tt, 1.71 V, 85 C | ss, 1.71 V, 85 C | ff, 1.71 V, 85 C | Netlist | Run |
+|---|---|---|---|---|---|---|
+| residue, both end inputs at full scale, kit cells of the testbench extracted | 2 mV | 1.619 mV | 1.760 mV | 1.784 mV | extracted | CI |
 | model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1389 LSB | 0.2320 LSB | 0.3123 LSB | model | CI |
-| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.555 dB | 48.394 dB | 48.389 dB | model | CI |
-| model_agreement, stage-one residue, model against transistors | 1 mV | 0.384 mV | 0.375 mV | 0.505 mV | model and extracted | CI |
+| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.553 dB | 48.393 dB | 48.392 dB | model | CI |
+| model_agreement, stage-one residue, model against transistors | 1 mV | 0.385 mV | 0.375 mV | 0.508 mV | model and extracted | CI |
 | model_trim_code, codes between the search at tt and the committed code | 0 | 0 | | | model | CI |
 | noise estimate of stage one, referred to its input (kT/C and .noise) | | 142.5 uV | 134.8 uV | 157.1 uV | model | CI |
 
-The ramp levels sit at code centres, so a correct code has no error. The model's parameters come from block runs at each corner (stage one alone at codes 0 to 7, its comparators, the flash and the OTAs' .noise), and its stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, since stage_scaled has no block run of its own.
+The ramp levels sit at code centres, so a correct code has no error. At ff_hot one of the 40 conversions lands one code off (1.000 LSB, within the row), where the bias cell before vbcp's wider diode gave none; the conversion and its cause have not been traced yet. The model's parameters come from block runs at each corner (stage one alone at codes 0 to 7, its comparators, the flash and the OTAs' .noise), and its stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, since stage_scaled has no block run of its own.
 
 ### Blocks
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| stability_dm, worst OTA and phase | 60 deg | 76.97 deg | 67.54 deg | 76.82 deg | schematic | CI |
-| stability_cm, worst OTA and phase | 45 deg | 91.42 deg | 92.78 deg | 91.28 deg | schematic | CI |
+| stability_dm, worst OTA and phase | 60 deg | 77.01 deg | 67.94 deg | 76.82 deg | schematic | CI |
+| stability_cm, worst OTA and phase | 45 deg | 91.46 deg | 92.86 deg | 91.31 deg | schematic | CI |
 | clkgen non-overlap, shortest to longest | 1.5 to 5 ns | 2.103 to 3.538 ns | 3.019 to 4.801 ns | 1.682 to 2.906 ns | schematic, extracted stage_full loads | CI |
 | clkgen early-to-late gap | 0.6 ns | 0.935 ns | 1.197 ns | 0.761 ns | schematic, extracted stage_full loads | CI |
 | comparator offset sigma, ten samples, high and low | 15 mV | 8.35 and 7.60 mV | | | extracted | CI |
@@ -161,7 +167,7 @@ The logic has no LVS, because the flow's LVS step does not run as installed.
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
 | power while converting, every supply, reference and IBIAS | 6 mW | 1.485 mW | | | extracted | CI |
-| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.502 uA | 0.288 uA | 1.742 uA | extracted | CI |
+| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.502 uA | 0.288 uA | 1.743 uA | extracted | CI |
 
 The convert and powerdown runs take the logic as its Yosys netlist on the kit's SPICE cells, so both rows include it; the other whole-macro runs co-simulate it in Icarus. Both runs take the kit cells of clkgen and of the logic from the kit's SPICE netlists, without junctions or wiring, so the power-down figures leave out part of the EN synchroniser's clocked current. In power-down only the EN synchroniser sees CLK, the logic's clock and reset stay within 7 uV of ground, and the bias lines are clamped off.
 
@@ -226,8 +232,8 @@ The layout of stage_full, rendered by `make layout-png` (layout/plot.py) and las
 
 | Run | Command | Commit | CPU |
 |---|---|---|---|
-| CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN and `signoff run signoff/stage_full.toml` in SIGNOFF PASS | 6982d98 | see doc/cpu_time.md |
+| CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN, `signoff run signoff/stage_full.toml` and `signoff run signoff/hot_low.toml` in SIGNOFF PASS | 8687967 | see doc/cpu_time.md |
 | A1 | `make area FLOW_LOG=...`, which runs `$PYTHON_EXE doc/area.py` on the layout drawn by `make layout` and the flow bench's log of run CI | 6982d98 | under 1 s |
-| P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 6982d98 | 2 s |
+| P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 8687967 | 2 s |
 
 After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots and the wake steps are refreshed by `make plots` on that run's folders, which prints every figure that it draws.

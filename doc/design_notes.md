@@ -27,6 +27,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 10. The loop bench gave no figure at the crossing of ff, 1.89 V and -40 C, because the input pairs of both OTAs fell short of its saturation line (vdsat plus 50 mV) in both phases. At the end of auto-zero ota_full's pair had 0.127 V across it against a vdsat of 0.087 V, and ota_scaled's 0.136 V against 0.090 V. The pair's drain sits at vbcn less the cascode Vgs and its source at the input common mode less the pair's own Vgs. The two Vgs move alike with temperature, but vbcn comes from a long diode deep in strong inversion, whose overdrive grows with temperature. vbcn rose from 1.132 V at ff_cold_high to 1.244 V at ff_hot_low, and the drain sat at 0.383 V at the crossing against 0.546 V at ff_hot (`signoff sim signoff/crossings.toml loop --corner ff_cold_high`, commit 7466291). A 6 kohm xhigh_po resistor under the diode, whose resistance falls by about a quarter from -40 to 85 C, cleared both pairs (commit dbbbb66) but brought a power-down state of milliamperes, which note 11 traces to the resistor's model. The diode is now W 6 in two fingers at L 4.6, with less overdrive, on a high_po resistor of W 0.35 and L 7.5 (about 7 kohm), whose model is a plain resistor. In an operating point of the bias cell alone, vbcn goes from 1.134 V at ff_cold_high to 1.256 V at ff_hot without the resistor, and from 1.178 to 1.206 V with it. At ff_cold_high the input pairs now clear the saturation line by 24 mV (ota_full, both phases) and the margins read 76.67 and 91.21 deg (`signoff sim signoff/crossings.toml loop --corner ff_cold_high --samples 0`). The resistor makes vbcn follow the resistor corner, so at ff with high passives vbcn rises from 1.256 to 1.285 V and the residue there from 1.556 to 1.722 mV, while at ss 1.71 V 85 C it falls from 1.857 to 1.819 mV and at ff_hot from 1.762 to 1.738 mV (`signoff sim signoff/crossings.toml residue` and `signoff sim signoff/adc.toml residue`, `--samples 0`). The bias lines settle in 211 ns at ss_cold.
 11. The power-down state of note 10 came from the kit's xhigh_po model, not from the circuit. The model's body resistance is rbody (1 - bp2 + bp2 sqrt(1 + (bq2 Efac |V|)^2)) with bp2 = -0.1228, which turns negative above about 22 V across the body at L 0.9, so a solution far outside the model's range acts as a source. The power-down deck needs true gmin stepping for its operating point, and with the bias cell of dbbbb66 that operating point put vbcn_r, the node between the diode and the resistor, at 95.6 kV (plain ngspice `op` of the powerdown deck at tt and 85 C, bias nodes printed); the transient then read 2.384 mA out of the bias cell's vdda pin. A power-down clamp on vbcn_r did not remove it, because the residue deck at ff_hot then settled at 45.1 kV and its transient stopped at 2.5 ns with too small a time step. The xhigh_po resistor is not used anywhere, and the vbcn leg uses high_po instead (note 10), with which power-down reads 0.446 uA at tt and 1.712 uA at ff_hot (`signoff sim signoff/adc.toml powerdown --samples 0`).
 12. Moving the decode row (layout note 5) raised the residue error at tt from 1.209 to 1.271 mV, and its fitted gain error from -0.228 to -0.254 %, while the new vbcn leg of note 10 alone left it at 1.207 mV (`signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0` on commit 336d1d3, on it with the new bias cell, and on the branch with the old one). Stage one's output common mode during amplification rose from 913 to 930 mV with the move. The clock tracks now pass closer to the plates of the CMFB refresh capacitors (ps_b to ota_bp 0.89 to 2.69 fF, ps_b to ota_an 1.18 to 2.32 fF), and the charge that the clock edges leave on those plates sets the voltage that the refresh capacitors carry to the main ones. Plain ngspice reruns of the tt residue deck with single groups of the old coupling capacitors put back into the new extracted netlist showed it: the couplings of the four refresh plates brought the common mode back to 909 mV and the gain error to -0.236 %, and those of the clocks to 913 mV and -0.234 %, while those of cmfb, the outputs, vcmref or the top plates left 930 to 934 mV and -0.25 %. The gain error grows steeply with the common mode: 20 mV added between vcmref and stage one in the same deck gave 1.143 mV at 899 mV of common mode and 1.650 mV at 945 mV (gain error -0.229 and -0.293 %). The ten mismatch samples of the CI run of f248e5a spread in common mode from 894 to 959 mV, and its worst sample (1.643 mV) sat at 947 mV. The refresh capacitors grew from 5 x 5 to 7 x 7 um, the size of the main ones, so the same clock charge moves the stored voltage half as much and a wrong state halves each cycle. With the layout redrawn the residue reads 1.238 and 1.830 mV at tt and ff_hot (common mode 922 mV at tt), against 1.276 and 1.853 mV before, and the loop gives 76.69, 65.35 and 77.01 deg at tt, ss_cold and ff_hot (`signoff sim signoff/adc.toml residue --corner tt,ff_hot --samples 0`, and `loop --corner tt,ss_cold,ff_hot`); DRC and LVS are clean, and stage_full keeps its 40,311 um2, because the larger capacitors fit the ends of the CMFB row. The worst mismatch sample of that CI run falls from 1.643 to 1.547 mV in the same deck with the larger refresh capacitors. The spread of the common mode over mismatch and the steep loss of gain above 0.9 V of common mode remain; which devices carry the spread is not traced yet.
+13. The residue of the drawn stage_full with both end inputs at full scale (±0.50 V) read 2.061, 1.922 and 2.105 mV at ss, tt and ff, 1.71 V and 85 C, against 2 mV (`signoff sim signoff/hot_low.toml residue --corner CORNER --samples 0` on commit 6a782c9). The worst input was -0.50 V with D = -1, and the error grew with the output swing (-0.31 to -0.36 % of fitted gain error, offset 0.34 mV). A plain ngspice dc sweep of ota_full with the bias cell at code 1 and an ideal common-mode servo at 0.90 V, at ss, 1.71 V and 85 C, showed both cascodes at the edge of saturation at 0.5 V of differential output: the PMOS cascode on the 1.15 V output had 185 mV of vds against a vdsat of 180 mV (gds 92 uS), while its load kept 245 mV above its vdsat, and the NMOS cascode on the 0.65 V output had 99 mV against 104 mV (gds 259 uS), with 161 mV to spare in the input pair below it. At tt, 1.80 V and 27 C the same PMOS cascode kept 145 mV. vbcp is a diode drop below VDDA (0.194 V at ss, 1.71 V, 85 C), so it follows the supply down while the full-scale output stays at 1.15 V, and the diode's drop grows with temperature. vbcp's diode is now W = 9 um in place of 6 um, which raises vbcp by about 0.1 V at every corner. The same sweep, rerun with the new bias cell at seven combinations of process, supply and temperature (ss, tt and ff at 1.71 V and 85 C, ss at 1.71 V and -40 C, ff at 1.89 V and 85 C and at 1.89 V and -40 C, tt at 1.80 V and 27 C), gives the PMOS cascode on the high output 81 to 371 mV above its vdsat and the loads at least 108 mV. The residue then read 1.983, 1.829 and 1.982 mV at ss, tt and ff, 1.71 V and 85 C, with the testbench's kit cells from the kit's SPICE netlists (`signoff run signoff/hot_low.toml` on commit 6a34ed9, kind models), and 2.177, 1.960 and 2.087 mV with them extracted (the same configuration of kind analog). The bias lines settle in 228.3, 247.6 and 215.5 ns at tt, ss_cold and ff_hot, with vbcp at 201.4 ns at ss_cold against 247.5 ns before, and the loop margins are 67.94 deg DM at ss_cold and 91.31 deg CM at ff_hot (`signoff sim signoff/adc.toml bias` and `loop --corner tt,ss_cold,ff_hot --samples 0` on the same tree). Four other bias changes, each with the wider vbcp diode, were run at ss and ff, 1.71 V and 85 C, and not kept: vbcn 30 mV higher (vbcn resistor L = 8.5 um) read 2.180 and 1.936 mV, vbcn 40 mV lower (vbcn diode W = 12 um, L = 8 um) 1.922 and 2.254 mV, a vbcn diode of W = 4 um on a resistor of L = 4 um 2.003 and 1.934 mV, and a vbcp diode of W = 10.5 um 1.987 and 1.975 mV. The slow process wants a lower vbcn and the fast one a higher, because the vbcn resistor (res_high_po) sits at its high corner with ss and at its low corner with ff, and moves vbcn by +35 and -40 mV against nominal resistors at 85 C and 1.71 V (plain ngspice operating points of the bias cell). A smaller resistor share takes out part of that spread, but the diode that replaces it rises faster with temperature, so no size tried moved vbcn the right way at both processes. Two parts of the remaining error at the -0.50 V input are not from the cascodes' bias: it still settles with a time constant of about 6 ns in the last 10 ns of amplification, and it rose by 0.25 to 0.43 mV in the last 2 ns before ph2e fell, as every input did. That rise came from the testbench (whole converter note 15). With it removed the residue reads 1.760, 1.619 and 1.784 mV at ss, tt and ff, 1.71 V and 85 C (`signoff run signoff/hot_low.toml` on commit 8687967), against 1.868 and 1.905 mV at ss and ff with the former vbcp diode (`signoff sim signoff/hot_low.toml residue --corner CORNER --samples 0` on the same tree with bias.sch of 6a782c9).
 
 ## Comparator, switches and clocks
 
@@ -73,6 +74,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 12. stage_full's own configuration reads a higher residue error than the whole-macro configuration on the same extraction: 1.297 against 1.238 mV at tt, 1.206 against 1.142 mV at ss_cold and 1.876 against 1.830 mV at ff_hot (`signoff run signoff/stage_full.toml` on commit e079ba0, and `signoff sim signoff/adc.toml residue --corner CORNER --samples 0` on commit 9baf254). Both run the same leaves and the same extracted stage_full, and differ only in clkgen's kit cells. signoff takes the kit cells inside a cell listed by its schematic from the kit's SPICE netlists, which give only width and length, and it extracts the kit cells that a testbench instantiates itself from the kit's layout, with their junction areas and internal wiring. In the standalone testbench clkgen is part of the bench, so its flops, delay cells and drivers are extracted. The standalone deck run with every kit cell taken from the kit's SPICE (plain ngspice of the signoff run folder) reads the whole-macro figures exactly (1.238 mV, offset 0.305 mV, gain error -0.2471 %), and with only clkgen's cells extracted it reads the standalone ones (1.298 mV). The extracted cells lengthen the gap from ph1e falling to ph2e rising from 2.96 to 3.91 ns at tt, from 4.05 to 5.53 ns at ss_cold and from 2.40 to 3.14 ns at ff_hot, and slow the phase edges from 54 to about 70 ps (20 to 80 %), so stage one amplifies 0.93 ns less at tt before its residue is taken. The cells' own wiring gives about three quarters of the longer gap and the junction areas the rest. The extracted cells are the closer model of the drawn macro, so the whole-macro rows that depend on clkgen's timing, the clkgen non-overlap rows among them, are taken with a clock generator that runs faster than its cells will. The clkgen bench has not been run with extracted kit cells yet, and its longest non-overlap reads 4.801 ns at ss_cold against the 5 ns maximum.
 13. With the logic as gates, the first powerdown run read 213.9 uA at tt. The operating point, reached by gmin stepping, had left stage one's low comparator (89 uA) and the flash's middle SR latch (117 uA) at their unstable balance points, and Gear at 0.5 ns steps damps the regenerating mode, so the transient held them there. A single comparator set to that point by a nodeset stayed there under Gear at 0.5 and 0.2 ns, resolved at 0.1 ns at tt and only at 0.05 ns at ff_hot, and resolved under the trapezoidal rule, which read clkgen's CLK-driven current 12 % low on the macro (264 against 300 nA). The powerdown deck now holds its steps under 40 ps for the first 4 ns with the corners of a pulse source, and every block but clkgen and the logic reads within 2 nA of the d_cosim run (`signoff sim signoff/adc.toml powerdown --samples 0` on branch commit 1181bbb). clkgen's CLK-driven current depends on the step ceiling (352, 310 and 300 nA at 0.2, 0.1 and 0.05 ns at tt), so the row's figure carries about 0.05 uA of that error.
 14. With the logic as gates, four of the sixteen convert codes moved by one LSB (conversions 3, 6, 8 and 16) and the worst error went from 0.649 to 0.637 LSB. The gates capture every stage bit with at least 46.9 ns of setup and 50.7 ns of hold, every marked code equals the code formed from the stage bits, and the same four codes move with the logic on an ideal supply of its own, so the logic is not the cause. Whether the heavier load on clkgen's logic_clk buffer (37 flop clock pins in place of 10 fF) or the time-step sequence moves the stage decisions is not isolated.
+15. The residue at every input rose by 0.25 to 0.43 mV in the last 2 ns before ph2e fell, with supply impedance or not: plain ngspice runs of the hot_low deck at ss, 1.71 V and 85 C on commit 6a34ed9, cut to 0.75 us, read the same rise with VDDD or VDDA fed through 1 milliohm in place of 0.5 ohm. It began as CLK rose, and the first nodes to move were stage one's Cs bottom plates, which the reference switches hold at VREFN and VREFP, by +0.20 and -0.43 mV, while the reference pins moved by 0.03 mV. The testbench stepped its input levels over 1 ns from each CLK rising edge, 1 ns before stage two took its sample, and the step fed through stage one's open sampling switches onto the held bottom plates. With each level 4 ns later, after ph2e has fallen, the rise is gone (+0.008 mV at the -0.30 V input, against +0.428 mV), and the sampled input still has 45 ns to settle. A full-scale sine at 5 MHz moves at most 7.9 mV/ns on each input, against 50 to 245 mV/ns in the testbench's steps, so the feedthrough that it leaves is about a sixth of the rise at a 50 mV step. The residue bench of adc.toml reads 1.085, 0.964 and 1.550 mV at tt, ss_cold and ff_hot with the later steps, and its fitted offset 0.156, 0.109 and 0.230 mV (`signoff sim signoff/adc.toml residue --corner tt,ss_cold,ff_hot --samples 0` on commit 8687967), so part of the offset of note 10 was this feedthrough.
 
 ## Model and trim
 
