@@ -2,7 +2,7 @@
 
 The shortest bench of each block runs once, outside CI, at the crossings that the specification's ranges of process, supply, temperature and passives allow. Each figure is on transistors, with stage_full extracted from its layout and every other block from its schematic, and with the trim code that trim/codes.spice gives the process.
 
-This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit 6a34ed9, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit d9e7c7b, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 ## Corners
 
@@ -41,9 +41,9 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 | powerdown.i_ua | 0.288508 | 1.28144 | 1.74277 | 0.28778 | 1.74239 |
 | loop.pm_dm_deg | 71.89 | 76.63 | 77.87 | 63.62 | 79.82 |
 | loop.pm_cm_deg | 92.25 | 91.16 | 90.93 | 92.97 | 91.06 |
-| residue.err_mv | 1.784 | 1.710 | 1.230 | 1.394 | 1.808 |
-| residue.offset_mv | 0.370 | 0.319 | 0.227 | 0.392 | 0.289 |
-| residue.gain_error_pct | -0.2972 | -0.3014 | -0.2436 | -0.2687 | -0.2884 |
+| residue.err_mv | 1.469 | 1.504 | 1.078 | 1.252 | 1.665 |
+| residue.offset_mv | 0.164 | 0.178 | 0.179 | 0.160 | 0.188 |
+| residue.gain_error_pct | -0.2781 | -0.2897 | -0.2352 | -0.2481 | -0.2801 |
 | residue.inputs | 16 | 16 | 16 | 16 | 16 |
 | residue.preset_cycles | 3 | 3 | 3 | 3 | 3 |
 
@@ -64,7 +64,7 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 | Stage-one comparators, strobe to the reference-switch gates through the decode at 10 mV overdrive, within the shortest non-overlap | at most 1.5 | 2.806 | ns | ss_hot_low | 1.635 | 2.806 | missed |
 | Stage-one comparators, strobe to the reference-switch gates through the decode at 1 mV overdrive | at most 3 |  | ns |  |  |  | not measured |
 | Bias cell into the six OTAs, EN to every bias line within 1 % for good, worst line | at most 250 | 242.16 | ns | ss_passives_low | 221.92 | 242.16 | met on the schematic |
-| Stage-one residue at the end of amplification, worst error from ideal | at most 2 | 1.808 | mV | ff_passives_high | 1.23 | 1.808 | met on the schematic |
+| Stage-one residue at the end of amplification, worst error from ideal | at most 2 | 1.665 | mV | ff_passives_high | 1.078 | 1.665 | met on the schematic |
 | Power-down current at 85 C, every pin, on transistors | at most 5 | 1.7428 | uA | ff_cold_high temp=85 | 0.28778 | 1.7428 | met on the schematic |
 | Phase margin of each OTA's differential loop in its MDAC | at least 60 | 63.62 | deg | ss_passives_low | 63.62 | 79.82 | met on the schematic |
 | Phase margin of each OTA's common-mode feedback loop | at least 45 | 90.93 | deg | ff_cold_high | 90.93 | 92.97 | met on the schematic |
