@@ -55,7 +55,7 @@ The model is real-number SystemVerilog (model/) that follows the stage equation:
 
 signoff/hot_low.toml holds the residue row of stage_full alone at 1.71 V and 85 C for each process, with both end inputs at full scale, where the PMOS cascodes of ota_full have least headroom. vbcp's diode was widened so that the cascodes and their loads share that headroom (design notes, OTAs, note 13), and the residue testbench's inputs step 4 ns after each CLK rising edge, because a step during the last nanosecond of amplification fed through the open sampling switches onto the held bottom plates (whole converter, note 15).
 
-The convert run fits an aperture delay of 1.1 ns, the time by which the effective sampling instant precedes ph1e's falling edge (about 0.4 ns before the CLK falling edge at tt), and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all (one conversion at ff_hot lands one code off since vbcp's diode was widened, not traced yet), and its last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. stage_full's own configuration lists the drawn cell alone, and its residue testbench takes clkgen, bias and stage_scaled from their netlists. signoff then extracts the kit cells of that testbench from the kit's layout, while the whole-macro runs take clkgen's and the logic's kit cells from the kit's SPICE netlists, which have no junction areas and no wiring. The clock phases are slower there, and the residue error reads 0.004 to 0.027 mV higher than in the whole-macro row (design notes, whole converter, note 12). The clkgen bench with its kit cells extracted reads a longest non-overlap of 6.189 ns at ss_cold, over the 5 ns maximum that the whole-macro row meets at 4.801 ns (design notes, comparator note 18), and `signoff/pending` lists both.
+The convert run fits an aperture delay of 1.1 ns, the time by which the effective sampling instant precedes ph1e's falling edge (about 0.4 ns before the CLK falling edge at tt), and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all. At ff_hot the lowest level, code 4, carries half an LSB of error from stages 1 to 4 at full swing, and it lands one code off since vbcp's diode was widened (design notes, whole converter, note 16). The last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. stage_full's own configuration lists the drawn cell alone, and its residue testbench takes clkgen, bias and stage_scaled from their netlists. signoff then extracts the kit cells of that testbench from the kit's layout, while the whole-macro runs take clkgen's and the logic's kit cells from the kit's SPICE netlists, which have no junction areas and no wiring. The clock phases are slower there, and the residue error reads 0.004 to 0.027 mV higher than in the whole-macro row (design notes, whole converter, note 12). The clkgen bench with its kit cells extracted reads a longest non-overlap of 6.189 ns at ss_cold, over the 5 ns maximum that the whole-macro row meets at 4.801 ns (design notes, comparator note 18), and `signoff/pending` lists both.
 
 Four planted faults, each a patch to a copy, are caught in the CI run: the NMOS cascodes of ota_full ten times too wide (stability_dm), stage one's NMOS cascodes drawn at minimum length (model_dnl), stage 6's bits caught half a cycle late (logic_bench), and a feedback unit wired as a sampling unit in the layout (LVS of stage_full). Rows that are not met and parts that are not built stand in `signoff/pending`, which `make check` prints. CPU times are in `doc/cpu_time.md`, and the runs made once outside CI (power-down by block, mismatch samples, EN pulse, model check, crossings, trim-code sweep) are in `doc/records.md`, `doc/crossings.md` and `doc/trim_sweep.md`.
 

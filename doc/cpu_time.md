@@ -107,4 +107,18 @@ The trapezoidal residue moves with the pattern of its steps and does not settle 
 
 ## CI run of 8687967
 
-The CI run of commit 8687967 on 2026-12-23 took 90.6 minutes of wall time and 673 CPU minutes (`/usr/bin/time bash .ci/run` in a fresh clone with an empty HOME). Its spec check of adc.toml took 4,905 s and the planted faults 505 s after it, while stage_full.toml and the new signoff/hot_low.toml, three residue runs of stage_full alone at 1.71 V and 85 C with their layout checks, ran beside it on two cores each (1,419 and 1,423 s of spec check). That is 25 to 31 minutes more than the runs of 6982d98 and 57ebca4 and over the plan's 70 minutes, and the share of each bench in the rise has not been read from the run folders yet. The table above is that of 6982d98.
+The CI run of commit 8687967 on 2026-12-23 took 90.6 minutes of wall time and 673 CPU minutes (`/usr/bin/time bash .ci/run` in a fresh clone with an empty HOME). Its spec check of adc.toml took 4,905 s and the planted faults 505 s after it, while stage_full.toml and signoff/hot_low.toml ran beside it on two cores each (1,419 and 1,423 s of spec check). The CI of that landing took 98.2 minutes. Its runs add up to 679 run-minutes before the model, read from the run folders as in the first table.
+
+| Bench | Runs | 6982d98, a run | 8687967, a run | 8687967, all runs |
+|---|---|---|---|---|
+| ramp | 3 | 42.6 to 48.6 min | 61.2 to 69.6 min | 195.5 min |
+| wake | 6 | 16.8 to 23.6 min | 22.4 to 33.6 min | 174.7 min |
+| convert | 1 | 23.4 min | 32.3 min | 32.3 min |
+| residue, three corners and ten samples | 13 | 5.4 to 7.2 min | 8.3 to 8.8 min | 110.5 min |
+| residue of stage_full's own configuration | 3 | 7.7 to 8.2 min | 11.1 to 13.2 min | 36.4 min |
+| residue of hot_low | 3 | | 11.4 to 12.3 min | 35.6 min |
+| comparator, three corners and ten samples | 13 | 1.7 to 2.3 min | 4.3 to 4.7 min | 59.2 min |
+| clkgen | 3 | 4.3 min | 6.3 to 6.8 min | 19.6 min |
+| powerdown, loop, bias | 9 | under 0.2 to 2.4 min | 0.2 to 3.8 min | 14.7 min |
+
+hot_low adds 35.6 run-minutes, 5 % of the whole. The other benches ran the same decks on the same netlists, apart from the bias cell's vbcp diode and the residue testbench's input steps, and took 643 run-minutes against 434, 1.48 times as long. The machine was slower: on 2026-12-23 the comparator run at tt took 224 CPU seconds alone on an idle machine (`/usr/bin/time signoff sim signoff/adc.toml comparator --corner tt --samples 0` on d9e7c7b), against 109 s at a load of 5 to 7 on commit 82d182b, and the residue run at tt took 529 CPU seconds beside `make crossings` at a load of 7 (`signoff sim signoff/adc.toml residue --corner tt --samples 0` on d9e7c7b), against 271 s alone on bef5f0b. Scaled by 1.48, the run of 8687967 would have taken about 61 minutes on the machine of the 6982d98 run, an estimate. On the machine of 2026-12-23 it is over the plan's 70 minutes, and a machine slower again by half would pass the 120 minutes of CI, so the cuts under What would cut it further are still owed.

@@ -121,19 +121,21 @@ Conditions are those of the corners below, with trim code 1, the code that `make
 | residue, stage one at the end of amplification | 2 mV | 1.085 mV | 0.964 mV | 1.550 mV | extracted | CI |
 | residue_mismatch, worst of ten samples | 2 mV | 1.524 mV | | | extracted | CI |
 | residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.089 mV | 0.983 mV | 1.577 mV | extracted | CI |
-
-The residue testbench's end inputs sit 10 mV inside full scale. The same residue row is also held at 1.71 V and 85 C for each process, with both end inputs at full scale, on stage_full's own testbench (`signoff/hot_low.toml`).
-
-| Row | Limit | tt, 1.71 V, 85 C | ss, 1.71 V, 85 C | ff, 1.71 V, 85 C | Netlist | Run |
-|---|---|---|---|---|---|---|
-| residue, both end inputs at full scale, kit cells of the testbench extracted | 2 mV | 1.619 mV | 1.760 mV | 1.784 mV | extracted | CI |
 | model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1389 LSB | 0.2320 LSB | 0.3123 LSB | model | CI |
 | model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.553 dB | 48.393 dB | 48.392 dB | model | CI |
 | model_agreement, stage-one residue, model against transistors | 1 mV | 0.385 mV | 0.375 mV | 0.508 mV | model and extracted | CI |
 | model_trim_code, codes between the search at tt and the committed code | 0 | 0 | | | model | CI |
 | noise estimate of stage one, referred to its input (kT/C and .noise) | | 142.5 uV | 134.8 uV | 157.1 uV | model | CI |
 
-The ramp levels sit at code centres, so a correct code has no error. At ff_hot one of the 40 conversions lands one code off (1.000 LSB, within the row), where the bias cell before vbcp's wider diode gave none; the conversion and its cause have not been traced yet. The model's parameters come from block runs at each corner (stage one alone at codes 0 to 7, its comparators, the flash and the OTAs' .noise), and its stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, since stage_scaled has no block run of its own.
+The residue testbench's end inputs sit 10 mV inside full scale. The same residue row is also held at 1.71 V and 85 C for each process, with both end inputs at full scale, on stage_full's own testbench (`signoff/hot_low.toml`).
+
+| Row | Limit | tt, 1.71 V, 85 C | ss, 1.71 V, 85 C | ff, 1.71 V, 85 C | Netlist | Run |
+|---|---|---|---|---|---|---|
+| residue, both end inputs at full scale, kit cells of the testbench extracted | 2 mV | 1.619 mV | 1.760 mV | 1.784 mV | extracted | CI |
+
+The crossings run (X1, `doc/crossings.md`) reads the residue at 1.078 to 1.665 mV over five crossings of process, supply, temperature and passives, worst at ff, 1.89 V, 85 C with resistors and capacitors high, with clkgen's kit cells from the kit's SPICE netlists.
+
+The ramp levels sit at code centres, so a correct code has no error. At ff_hot the lowest level, code 4 at -0.483 V, lands one code off (1.000 LSB, within the row): the errors of stages 1 to 4 at full swing add up to half an LSB there, and the flash input sits within 1 mV of the flash's low threshold, so sub-millivolt changes decide the code (design notes, whole converter, note 16). The model's parameters come from block runs at each corner (stage one alone at codes 0 to 7, its comparators, the flash and the OTAs' .noise), and its stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, since stage_scaled has no block run of its own.
 
 ### Blocks
 
@@ -234,6 +236,7 @@ The layout of stage_full, rendered by `make layout-png` (layout/plot.py) and las
 |---|---|---|---|
 | CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN, `signoff run signoff/stage_full.toml` and `signoff run signoff/hot_low.toml` in SIGNOFF PASS | 8687967 | see doc/cpu_time.md |
 | A1 | `make area FLOW_LOG=...`, which runs `$PYTHON_EXE doc/area.py` on the layout drawn by `make layout` and the flow bench's log of run CI | 6982d98 | under 1 s |
+| X1 | `make crossings`, which runs `signoff run signoff/crossings.toml -j 6` and writes `doc/crossings.md` | d9e7c7b | 195 CPU minutes, 33 minutes of wall time |
 | P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 8687967 | 2 s |
 
 After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots and the wake steps are refreshed by `make plots` on that run's folders, which prints every figure that it draws.

@@ -75,6 +75,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 13. With the logic as gates, the first powerdown run read 213.9 uA at tt. The operating point, reached by gmin stepping, had left stage one's low comparator (89 uA) and the flash's middle SR latch (117 uA) at their unstable balance points, and Gear at 0.5 ns steps damps the regenerating mode, so the transient held them there. A single comparator set to that point by a nodeset stayed there under Gear at 0.5 and 0.2 ns, resolved at 0.1 ns at tt and only at 0.05 ns at ff_hot, and resolved under the trapezoidal rule, which read clkgen's CLK-driven current 12 % low on the macro (264 against 300 nA). The powerdown deck now holds its steps under 40 ps for the first 4 ns with the corners of a pulse source, and every block but clkgen and the logic reads within 2 nA of the d_cosim run (`signoff sim signoff/adc.toml powerdown --samples 0` on branch commit 1181bbb). clkgen's CLK-driven current depends on the step ceiling (352, 310 and 300 nA at 0.2, 0.1 and 0.05 ns at tt), so the row's figure carries about 0.05 uA of that error.
 14. With the logic as gates, four of the sixteen convert codes moved by one LSB (conversions 3, 6, 8 and 16) and the worst error went from 0.649 to 0.637 LSB. The gates capture every stage bit with at least 46.9 ns of setup and 50.7 ns of hold, every marked code equals the code formed from the stage bits, and the same four codes move with the logic on an ideal supply of its own, so the logic is not the cause. Whether the heavier load on clkgen's logic_clk buffer (37 flop clock pins in place of 10 fF) or the time-step sequence moves the stage decisions is not isolated.
 15. The residue at every input rose by 0.25 to 0.43 mV in the last 2 ns before ph2e fell, with supply impedance or not: plain ngspice runs of the hot_low deck at ss, 1.71 V and 85 C on commit 6a34ed9, cut to 0.75 us, read the same rise with VDDD or VDDA fed through 1 milliohm in place of 0.5 ohm. It began as CLK rose, and the first nodes to move were stage one's Cs bottom plates, which the reference switches hold at VREFN and VREFP, by +0.20 and -0.43 mV, while the reference pins moved by 0.03 mV. The testbench stepped its input levels over 1 ns from each CLK rising edge, 1 ns before stage two took its sample, and the step fed through stage one's open sampling switches onto the held bottom plates. With each level 4 ns later, after ph2e has fallen, the rise is gone (+0.008 mV at the -0.30 V input, against +0.428 mV), and the sampled input still has 45 ns to settle. A full-scale sine at 5 MHz moves at most 7.9 mV/ns on each input, against 50 to 245 mV/ns in the testbench's steps, so the feedthrough that it leaves is about a sixth of the rise at a 50 mV step. The residue bench of adc.toml reads 1.085, 0.964 and 1.550 mV at tt, ss_cold and ff_hot with the later steps, and its fitted offset 0.156, 0.109 and 0.230 mV (`signoff sim signoff/adc.toml residue --corner tt,ss_cold,ff_hot --samples 0` on commit 8687967), so part of the offset of note 10 was this feedthrough.
+16. The ramp at ff_hot read code 5 for its lowest level, code 4 at -0.483 V, once vbcp's diode had gone from W 6 to 9 (ramp 1.000 LSB in the CI run of 8687967, 0.000 in that of 6982d98). Plain ngspice runs of that run's ramp deck at ff_hot, cut to 0.95 us with every stage output saved, gave stage one's and stage two's outputs within 0.006 mV of each other with either diode, while stages 3 to 5 moved by 0.27, 1.2 and 2.75 mV and the flash input from -0.2965 to -0.2910 V. The flash's low threshold lies between -0.2918 and -0.2910 V, so a code centre reaches the flash input within 1 mV of a threshold instead of 125 mV from it: the conversion carries half an LSB of error. Against 2Vin - 0.5 V D at each stage, with Vin at the macro's pins, the stage errors add up to 2.12 mV referred to the input, 1.88 mV of it from stages 1 and 2, against 1.95 mV for half an LSB. Stepping the ramp's input 4 ns after each CLK rising edge, as the residue testbench does (note 15), moved the flash input by 0.8 mV and gave code 4, so the code at this level follows sub-millivolt changes at the flash and the row's 1 LSB holds either way. The ramp deck is unchanged; the error at full scale is the stage-one margin that the plan's margin step asks for.
 
 ## Model and trim
 
