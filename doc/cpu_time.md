@@ -121,9 +121,9 @@ The CI run of commit 8687967 on 2026-12-23 took 90.6 minutes of wall time and 67
 | clkgen | 3 | 4.3 min | 6.3 to 6.8 min | 19.6 min |
 | powerdown, loop, bias | 9 | under 0.2 to 2.4 min | 0.2 to 3.8 min | 14.7 min |
 
-hot_low adds 35.6 run-minutes, 5 % of the whole. The other benches ran the same decks on the same netlists, apart from the bias cell's vbcp diode and the residue testbench's input steps, and took 643 run-minutes against 434, 1.48 times as long. The machine was slower: on 2026-12-23 the comparator run at tt took 224 CPU seconds alone on an idle machine (`/usr/bin/time signoff sim signoff/adc.toml comparator --corner tt --samples 0` on d9e7c7b), against 109 s at a load of 5 to 7 on commit 82d182b, and the residue run at tt took 529 CPU seconds beside `make crossings` at a load of 7 (`signoff sim signoff/adc.toml residue --corner tt --samples 0` on d9e7c7b), against 271 s alone on bef5f0b. Scaled by 1.48, the run of 8687967 would have taken about 61 minutes on the machine of the 6982d98 run, an estimate. On the machine of 2026-12-23 it is over the plan's 70 minutes, and a machine slower again by half would pass the 120 minutes of CI, so the cuts under What would cut it further are still owed.
+hot_low adds 35.6 run-minutes, 5 % of the whole. The other benches ran the same decks on the same netlists, apart from the bias cell's vbcp diode and the residue testbench's input steps, and took 643 run-minutes against 434, 1.48 times as long. The machine was slower: on 2026-12-23 the comparator run at tt took 224 CPU seconds alone on an idle machine (`/usr/bin/time signoff sim signoff/adc.toml comparator --corner tt --samples 0` on d9e7c7b), against 109 s at a load of 5 to 7 on commit 82d182b, and the residue run at tt took 529 CPU seconds beside `make crossings` at a load of 7 (`signoff sim signoff/adc.toml residue --corner tt --samples 0` on d9e7c7b), against 271 s alone on bef5f0b. Scaled by 1.48, the run of 8687967 would have taken about 61 minutes on the machine of the 6982d98 run, an estimate. On the machine of 2026-12-23 it is over the plan's 70 minutes.
 
 ## CI run of 132e150
 
-The CI run of commit 132e150 on 2026-12-23, on the same tree of circuits and benches as 8687967, took 113.7 minutes of wall time and 841 CPU minutes (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running). Its values.csv holds the same figures as that of 8687967. adc.toml's spec check took 6,107 s and its faults 617 s; stage_full.toml and hot_low.toml took 2,182 and 2,140 s of spec check beside it. The runs add up to 890 run-minutes before the model: ramp 80.6 to 91.8 minutes a run (256.5 in all), wake 24.6 to 49.9 (244.2), convert 52.1, the thirteen residue runs 121.6, stage_full's and hot_low's residue runs 58.0 and 57.1, the comparator 63.6 and clkgen 20.7. The same tree took 90.6 minutes in the morning run of 8687967, so the machine's speed alone moved the wall time by a quarter within a day, and this run ended six minutes inside the 120 minutes of CI.
+The CI run of commit 132e150 on 2026-12-23, on the same tree of circuits and benches as 8687967, took 113.7 minutes of wall time and 841 CPU minutes (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running). Its values.csv holds the same figures as that of 8687967. adc.toml's spec check took 6,107 s and its faults 617 s; stage_full.toml and hot_low.toml took 2,182 and 2,140 s of spec check beside it. The runs add up to 890 run-minutes before the model: ramp 80.6 to 91.8 minutes a run (256.5 in all), wake 24.6 to 49.9 (244.2), convert 52.1, the thirteen residue runs 121.6, stage_full's and hot_low's residue runs 58.0 and 57.1, the comparator 63.6 and clkgen 20.7. The same tree took 90.6 minutes in the morning run of 8687967, so the machine's speed alone moved the wall time by a quarter within a day, and this run ended six minutes inside the 120 minutes of CI. On a machine twice as slow it would take about 230 minutes, so the tree is outside the plan's budget and the cuts under What would cut it further are owed before any run joins CI.
 
