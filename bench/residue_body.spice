@@ -4,46 +4,50 @@ ren en_src en 50
 
 * either side of both decision levels at +-125 mV, and both ends at end_input from VCM
 * on each side, which the deck sets
+* the low end comes first after mid-scale and again after the high end, and the high end
+* after the low end, since the residue still carries part of a full-scale step between samples
 * each level starts 4 ns after a CLK rising edge, once stage two has taken its sample, because
 * a step in the last nanosecond of amplification feeds through the open sampling switches
 * onto the held bottom plates and moves the residue by up to 0.4 mV
 vsrcp srcp 0 pwl(
 + 0 0.9
 + 505.5n 0.9000 506.5n {0.9 - end_input}
-+ 605.5n {0.9 - end_input} 606.5n 0.7000
-+ 705.5n 0.7000 706.5n 0.7500
-+ 805.5n 0.7500 806.5n 0.8000
-+ 905.5n 0.8000 906.5n 0.8325
-+ 1005.5n 0.8325 1006.5n 0.8425
-+ 1105.5n 0.8425 1106.5n 0.8700
-+ 1205.5n 0.8700 1206.5n 0.8950
-+ 1305.5n 0.8950 1306.5n 0.9100
-+ 1405.5n 0.9100 1406.5n 0.9350
-+ 1505.5n 0.9350 1506.5n 0.9575
-+ 1605.5n 0.9575 1606.5n 0.9675
-+ 1705.5n 0.9675 1706.5n 1.0000
-+ 1805.5n 1.0000 1806.5n 1.0500
-+ 1905.5n 1.0500 1906.5n 1.1000
-+ 2005.5n 1.1000 2006.5n {0.9 + end_input}
++ 605.5n {0.9 - end_input} 606.5n {0.9 + end_input}
++ 705.5n {0.9 + end_input} 706.5n {0.9 - end_input}
++ 805.5n {0.9 - end_input} 806.5n 0.7000
++ 905.5n 0.7000 906.5n 0.7500
++ 1005.5n 0.7500 1006.5n 0.8000
++ 1105.5n 0.8000 1106.5n 0.8325
++ 1205.5n 0.8325 1206.5n 0.8425
++ 1305.5n 0.8425 1306.5n 0.8700
++ 1405.5n 0.8700 1406.5n 0.8950
++ 1505.5n 0.8950 1506.5n 0.9100
++ 1605.5n 0.9100 1606.5n 0.9350
++ 1705.5n 0.9350 1706.5n 0.9575
++ 1805.5n 0.9575 1806.5n 0.9675
++ 1905.5n 0.9675 1906.5n 1.0000
++ 2005.5n 1.0000 2006.5n 1.0500
++ 2105.5n 1.0500 2106.5n 1.1000
 + )
 vsrcn srcn 0 pwl(
 + 0 0.9
 + 505.5n 0.9000 506.5n {0.9 + end_input}
-+ 605.5n {0.9 + end_input} 606.5n 1.1000
-+ 705.5n 1.1000 706.5n 1.0500
-+ 805.5n 1.0500 806.5n 1.0000
-+ 905.5n 1.0000 906.5n 0.9675
-+ 1005.5n 0.9675 1006.5n 0.9575
-+ 1105.5n 0.9575 1106.5n 0.9300
-+ 1205.5n 0.9300 1206.5n 0.9050
-+ 1305.5n 0.9050 1306.5n 0.8900
-+ 1405.5n 0.8900 1406.5n 0.8650
-+ 1505.5n 0.8650 1506.5n 0.8425
-+ 1605.5n 0.8425 1606.5n 0.8325
-+ 1705.5n 0.8325 1706.5n 0.8000
-+ 1805.5n 0.8000 1806.5n 0.7500
-+ 1905.5n 0.7500 1906.5n 0.7000
-+ 2005.5n 0.7000 2006.5n {0.9 - end_input}
++ 605.5n {0.9 + end_input} 606.5n {0.9 - end_input}
++ 705.5n {0.9 - end_input} 706.5n {0.9 + end_input}
++ 805.5n {0.9 + end_input} 806.5n 1.1000
++ 905.5n 1.1000 906.5n 1.0500
++ 1005.5n 1.0500 1006.5n 1.0000
++ 1105.5n 1.0000 1106.5n 0.9675
++ 1205.5n 0.9675 1206.5n 0.9575
++ 1305.5n 0.9575 1306.5n 0.9300
++ 1405.5n 0.9300 1406.5n 0.9050
++ 1505.5n 0.9050 1506.5n 0.8900
++ 1605.5n 0.8900 1606.5n 0.8650
++ 1705.5n 0.8650 1706.5n 0.8425
++ 1805.5n 0.8425 1806.5n 0.8325
++ 1905.5n 0.8325 1906.5n 0.8000
++ 2005.5n 0.8000 2006.5n 0.7500
++ 2105.5n 0.7500 2106.5n 0.7000
 + )
 rinp srcp inp 50
 rinn srcn inn 50
@@ -70,7 +74,7 @@ cwr3n r3n vssa 10f
 
 .control
 save clk preset srcp srcn vrefp_src vrefn_src ph1e ph2e r1p r1n s1_h s1_l
-tran 0.5n 2.2u
+tran 0.5n 2.3u
 
 let outp = v(r1p)
 let outn = v(r1n)

@@ -7,8 +7,8 @@ E {}
 T {ibias diode, 12 units of 1 um so every leg is a whole number of units} -40 80 0 0 0.2 0.2 {}
 T {load trim legs, 8 fixed units plus 1, 2 and 4 switched give (8 + c)/12} 380 80 0 0 0.2 0.2 {}
 T {vcmref legs 3 times the vbp legs, 22.5 uA at code 1, the code that the trim writes, so every cmfb node slews inside the preset} 380 480 0 0 0.2 0.2 {}
-T {load replicas 10 % denser than the ota loads to cancel their higher drain voltage} 380 -620 0 0 0.2 0.2 {}
-T {tail replica in 1 um fingers as the tails, 5 uA} 1180 80 0 0 0.2 0.2 {}
+T {load replicas at W 7.35 and 22.1 in place of 9 and 27, so every ota carries 22 % more current at each code and stage one settles after a full-scale step at ss, 1.71 V and 85 C} 380 -620 0 0 0.2 0.2 {}
+T {tail replica in 1 um fingers as the tails, 4.6 uA at code 1} 1180 80 0 0 0.2 0.2 {}
 T {cascode lines run from ibias untrimmed, so the input pair drain stays near 0.5 V at every code; vbcp's sink at L 1 halves its gate load on the ibias diode, so the lines settle within the preset at ss_cold; vbcp's diode at W 9 splits the headroom above a 1.15 V output between the PMOS cascodes and loads at 85 C and 1.71 V} 980 -620 0 0 0.2 0.2 {}
 T {diode of lower overdrive on a high_po resistor, 30 uA for the L 0.75 cascode gates of ota_full; the diode alone rises 1 mV/K, so the resistor carries part of vbcn and the input pairs stay saturated at -40 C} 1780 80 0 0 0.2 0.2 {}
 T {power-down clamps, minimum size for leakage} -40 700 0 0 0.2 0.2 {}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1020 170 0 1 {name=l61 lab=vcmref}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l62 lab=trim2}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l63 lab=u2}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l64 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=M17 L=0.5 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=M17 L=0.5 W=7.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 420 -530 0 1 {name=l65 lab=vdda}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l66 lab=vbp}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l67 lab=vbp}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l68 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=M18 L=0.5 W=27 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=M18 L=0.5 W=22.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
