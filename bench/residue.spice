@@ -1,4 +1,4 @@
-odile-stage residue: stage-one residue at the end of amplification, sixteen inputs
+odile-stage residue: stage-one residue at the end of amplification, seventeen inputs
 
 * ends 10 mV inside full scale
 .param end_input = 0.245

@@ -2,7 +2,7 @@
 
 The shortest bench of each block runs once, outside CI, at the crossings that the specification's ranges of process, supply, temperature and passives allow. Each figure is on transistors, with stage_full extracted from its layout and every other block from its schematic, and with the trim code that trim/codes.spice gives the process.
 
-This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit d9e7c7b, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+This file was written by `python3 bench/crossings.py` from the run `signoff run signoff/crossings.toml -j 6` on commit e1ec834, whose log ends in SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 ## Corners
 
@@ -22,12 +22,12 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 
 | Figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| bias.settle_ns_vbn | 197.028 | 184.121 | 192.204 | 209.967 | 181.479 |
-| bias.settle_ns_vbcn | 233.073 | 221.921 | 225.872 | 242.157 | 222.324 |
-| bias.settle_ns_vbcp | 177.962 | 162.227 | 166.041 | 192.937 | 160.359 |
-| bias.settle_ns_vbp | 139.284 | 132.348 | 141.421 | 154.148 | 128.577 |
-| bias.settle_ns_vcmref | 164.969 | 152.994 | 165.176 | 223.057 | 156.272 |
-| bias.settle_ns | 233.073 | 221.921 | 225.872 | 242.157 | 222.324 |
+| bias.settle_ns_vbn | 189.118 | 177.107 | 185.437 | 201.869 | 174.775 |
+| bias.settle_ns_vbcn | 227.746 | 217.618 | 220.987 | 236.265 | 218.351 |
+| bias.settle_ns_vbcp | 176.23 | 163.192 | 171.578 | 215.929 | 161.96 |
+| bias.settle_ns_vbp | 143.093 | 135.902 | 144.258 | 157.438 | 131.948 |
+| bias.settle_ns_vcmref | 186.562 | 153.09 | 165.408 | 220.004 | 156.836 |
+| bias.settle_ns | 227.746 | 217.618 | 220.987 | 236.265 | 218.351 |
 | clkgen.nonoverlap_min_ns | 2.8619 | 2.0376 | 1.594 | 3.0186 | 1.6804 |
 | clkgen.nonoverlap_max_ns | 4.7197 | 3.5456 | 2.725 | 4.8012 | 2.9065 |
 | clkgen.gap_min_ns | 1.2199 | 0.8968 | 0.7215 | 1.1965 | 0.7615 |
@@ -38,13 +38,13 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 | comparator.offset_low_mv | 24.625 | 19.625 | 25.625 | 31.375 | 24.125 |
 | comparator.t_decide10_ns | 2.804 | 2.071 | 1.635 | 2.741 | 1.829 |
 | comparator.t_latch10_ns | 2.301 | 1.737 | 1.395 | 2.255 | 1.552 |
-| powerdown.i_ua | 0.288508 | 1.28144 | 1.74277 | 0.28778 | 1.74239 |
-| loop.pm_dm_deg | 71.89 | 76.63 | 77.87 | 63.62 | 79.82 |
-| loop.pm_cm_deg | 92.25 | 91.16 | 90.93 | 92.97 | 91.06 |
-| residue.err_mv | 1.469 | 1.504 | 1.078 | 1.252 | 1.665 |
-| residue.offset_mv | 0.164 | 0.178 | 0.179 | 0.160 | 0.188 |
-| residue.gain_error_pct | -0.2781 | -0.2897 | -0.2352 | -0.2481 | -0.2801 |
-| residue.inputs | 16 | 16 | 16 | 16 | 16 |
+| powerdown.i_ua | 0.288087 | 1.28044 | 1.74276 | 0.287822 | 1.74274 |
+| loop.pm_dm_deg | 71.03 | 76.40 | 78.03 | 62.15 | 79.87 |
+| loop.pm_cm_deg | 92.90 | 91.40 | 91.14 | 93.80 | 91.31 |
+| residue.err_mv | 1.413 | 1.560 | 1.147 | 1.348 | 1.586 |
+| residue.offset_mv | 0.155 | 0.171 | 0.169 | 0.163 | 0.184 |
+| residue.gain_error_pct | -0.2750 | -0.2968 | -0.2345 | -0.2728 | -0.2808 |
+| residue.inputs | 17 | 17 | 17 | 17 | 17 |
 | residue.preset_cycles | 3 | 3 | 3 | 3 | 3 |
 
 ## Failures
@@ -63,8 +63,8 @@ Every figure that a bench printed, by crossing. A blank cell is a figure that th
 | Stage-one comparator at -Vref/4, threshold offset sigma across the mismatch run | at most 15 | 8.4897 | mV | ss_hot_low, sigma of 10 samples | 8.4897 | 8.4897 | met |
 | Stage-one comparators, strobe to the reference-switch gates through the decode at 10 mV overdrive, within the shortest non-overlap | at most 1.5 | 2.806 | ns | ss_hot_low | 1.635 | 2.806 | missed |
 | Stage-one comparators, strobe to the reference-switch gates through the decode at 1 mV overdrive | at most 3 |  | ns |  |  |  | not measured |
-| Bias cell into the six OTAs, EN to every bias line within 1 % for good, worst line | at most 250 | 242.16 | ns | ss_passives_low | 221.92 | 242.16 | met on the schematic |
-| Stage-one residue at the end of amplification, worst error from ideal | at most 2 | 1.665 | mV | ff_passives_high | 1.078 | 1.665 | met on the schematic |
-| Power-down current at 85 C, every pin, on transistors | at most 5 | 1.7428 | uA | ff_cold_high temp=85 | 0.28778 | 1.7428 | met on the schematic |
-| Phase margin of each OTA's differential loop in its MDAC | at least 60 | 63.62 | deg | ss_passives_low | 63.62 | 79.82 | met on the schematic |
-| Phase margin of each OTA's common-mode feedback loop | at least 45 | 90.93 | deg | ff_cold_high | 90.93 | 92.97 | met on the schematic |
+| Bias cell into the six OTAs, EN to every bias line within 1 % for good, worst line | at most 250 | 236.26 | ns | ss_passives_low | 217.62 | 236.26 | met on the schematic |
+| Stage-one residue at the end of amplification, worst error from ideal | at most 2 | 1.586 | mV | ff_passives_high | 1.147 | 1.586 | met on the schematic |
+| Power-down current at 85 C, every pin, on transistors | at most 5 | 1.7428 | uA | ff_cold_high temp=85 | 0.28782 | 1.7428 | met on the schematic |
+| Phase margin of each OTA's differential loop in its MDAC | at least 60 | 62.15 | deg | ss_passives_low | 62.15 | 79.87 | met on the schematic |
+| Phase margin of each OTA's common-mode feedback loop | at least 45 | 91.14 | deg | ff_cold_high | 91.14 | 93.8 | met on the schematic |

@@ -84,7 +84,7 @@ The tail current of every OTA follows a 3-bit code c on TRIM[2:0] (TRIM[0] the l
 |---|---|---|---|---|---|---|---|---|
 | Tail current, (8 + c)/12 of nominal | 0.667 | 0.750 | 0.833 | 0.917 | 1.000 | 1.083 | 1.167 | 1.250 |
 
-The OTAs are sized to meet their budgets at code 1, and the trim-code sweep (doc/trim_sweep.md, commit c1a5bf0) shows the residue and both phase margins met at code 1 at every corner. A lower code therefore saves power rather than rescuing a die. Code 0 is never written, because the procedure always adds one code of margin.
+The OTAs are sized to meet their budgets at code 1, and the trim-code sweep (doc/trim_sweep.md, commit c1a5bf0) shows the residue and both phase margins met at code 1 at every corner. That sweep predates the narrower vbp and vcmref diodes of commit e1ec834, with which each code carries 22 % more current than in the sweep, so today's code 1 matches its code 3 and codes 5 to 7 lie beyond its range. A lower code therefore saves power rather than rescuing a die. Code 0 is never written, because the procedure always adds one code of margin.
 
 The code is found per process by `make trim` (trim/trim.py). For each of tt, ss and ff it runs the model bench at 27 C and 1.80 V, three processes at once: block runs of stage one at each code, of its comparators and the flash, and a .noise run of both OTAs set the model's parameters, and the model converts a slow ramp of 64 points per code at codes 0 to 6. The procedure keeps the lowest code whose worst |DNL| over codes 1 to 254 is under 0.5 LSB and adds one, then writes the three codes to trim/codes.spice. That file is generated and sets trim_code from the corner's process_index (0 typical, -1 slow, +1 fast). Every transistor testbench includes it and drives TRIM[2:0] from trim_code, so every figure in this datasheet is taken at the trim code of its process.
 
@@ -127,13 +127,13 @@ Conditions are those of the corners below, with trim code 1, the code that `make
 | model_trim_code, codes between the search at tt and the committed code | 0 | 0 | | | model | CI |
 | noise estimate of stage one, referred to its input (kT/C and .noise) | | 142.5 uV | 134.8 uV | 157.1 uV | model | CI |
 
-The residue testbench's end inputs sit 10 mV inside full scale. The same residue row is also held at 1.71 V and 85 C for each process, with both end inputs at full scale, on stage_full's own testbench (`signoff/hot_low.toml`).
+The residue testbench's end inputs sit 10 mV inside full scale, and it takes the low end after mid-scale and again after the high end, and the high end after the low end, so that the row includes a full-scale step between samples. The same residue row is also held at 1.71 V and 85 C for each process, with both end inputs at full scale, on stage_full's own testbench (`signoff/hot_low.toml`).
 
 | Row | Limit | tt, 1.71 V, 85 C | ss, 1.71 V, 85 C | ff, 1.71 V, 85 C | Netlist | Run |
 |---|---|---|---|---|---|---|
 | residue, both end inputs at full scale, kit cells of the testbench extracted | 2 mV | 1.619 mV | 1.760 mV | 1.784 mV | extracted | CI |
 
-The crossings run (X1, `doc/crossings.md`) reads the residue at 1.078 to 1.665 mV over five crossings of process, supply, temperature and passives, worst at ff, 1.89 V, 85 C with resistors and capacitors high, with clkgen's kit cells from the kit's SPICE netlists.
+The crossings run (X1, `doc/crossings.md`) reads the residue at 1.147 to 1.586 mV over five crossings of process, supply, temperature and passives, worst at ff, 1.89 V, 85 C with resistors and capacitors high, with clkgen's kit cells from the kit's SPICE netlists.
 
 The ramp levels sit at code centres, so a correct code has no error. At ff_hot the lowest level, code 4 at -0.483 V, lands one code off (1.000 LSB, within the row): the errors of stages 1 to 4 at full swing add up to half an LSB there, and the flash input sits within 1 mV of the flash's low threshold, so sub-millivolt changes decide the code (design notes, whole converter, note 16). The model's parameters come from block runs at each corner (stage one alone at codes 0 to 7, its comparators, the flash and the OTAs' .noise), and its stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, since stage_scaled has no block run of its own.
 
@@ -236,7 +236,7 @@ The layout of stage_full, rendered by `make layout-png` (layout/plot.py) and las
 |---|---|---|---|
 | CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN, `signoff run signoff/stage_full.toml` and `signoff run signoff/hot_low.toml` in SIGNOFF PASS | 8687967 | see doc/cpu_time.md |
 | A1 | `make area FLOW_LOG=...`, which runs `$PYTHON_EXE doc/area.py` on the layout drawn by `make layout` and the flow bench's log of run CI | 6982d98 | under 1 s |
-| X1 | `make crossings`, which runs `signoff run signoff/crossings.toml -j 6` and writes `doc/crossings.md` | d9e7c7b | 195 CPU minutes, 33 minutes of wall time |
+| X1 | `make crossings`, which runs `signoff run signoff/crossings.toml -j 6` and writes `doc/crossings.md` | e1ec834 | 94 CPU minutes, 17 minutes of wall time |
 | P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 8687967 | 2 s |
 
 After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots and the wake steps are refreshed by `make plots` on that run's folders, which prints every figure that it draws.
