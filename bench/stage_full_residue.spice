@@ -3,7 +3,7 @@ odile-stage residue of the drawn stage_full: neighbours as parts of the testbenc
 * clkgen, bias and stage_scaled's leaves from their netlists
 * signoff extracts the kit cells of a testbench from the kit's layout, where the whole-macro
 * configuration takes clkgen's from the kit's SPICE without junctions, so the non-overlap is
-* 0.7 to 1.5 ns longer here and the residue 0.004 to 0.027 mV higher
+* 0.7 to 1.5 ns longer here and the residue 0.018 to 0.039 mV higher
 .include $ROOT/build/xschem/clkgen.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/ota_scaled.spice

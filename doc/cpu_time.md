@@ -127,3 +127,20 @@ hot_low adds 35.6 run-minutes, 5 % of the whole. The other benches ran the same 
 
 The CI run of commit 132e150 on 2026-12-23, on the same tree of circuits and benches as 8687967, took 113.7 minutes of wall time and 841 CPU minutes (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running). Its values.csv holds the same figures as that of 8687967. adc.toml's spec check took 6,107 s and its faults 617 s; stage_full.toml and hot_low.toml took 2,182 and 2,140 s of spec check beside it. The runs add up to 890 run-minutes before the model: ramp 80.6 to 91.8 minutes a run (256.5 in all), wake 24.6 to 49.9 (244.2), convert 52.1, the thirteen residue runs 121.6, stage_full's and hot_low's residue runs 58.0 and 57.1, the comparator 63.6 and clkgen 20.7. The same tree took 90.6 minutes in the morning run of 8687967, so the machine's speed alone moved the wall time by a quarter within a day, and this run ended six minutes inside the 120 minutes of CI. On a machine twice as slow it would take about 230 minutes, so the tree is outside the plan's budget and the cuts under What would cut it further are owed before any run joins CI.
 
+## CI run of 78759a3
+
+The CI run of commit 78759a3 on 2026-12-24 took 57.7 minutes of wall time and 434 CPU minutes (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME, nothing else running). adc.toml's spec check took 3,186 s and its faults 258 s; stage_full.toml and hot_low.toml took 1,156 and 1,098 s of spec check beside it. Its residue runs simulate 2.3 us in place of 2.2 us, for the seventeenth level, and every OTA carries 22 % more current. The runs add up to 461 run-minutes before the model, inside the plan's 480, and no run exceeds 55.
+
+| Bench | Runs | 132e150, all runs | 78759a3, a run | 78759a3, all runs |
+|---|---|---|---|---|
+| ramp | 3 | 256.5 min | 41.4 to 47.1 min | 133.4 min |
+| wake | 6 | 244.2 min | 14.9 to 24.2 min | 121.6 min |
+| convert | 1 | 52.1 min | 23.7 min | 23.7 min |
+| residue, three corners and ten samples | 13 | 121.6 min | 5.3 to 6.2 min | 74.8 min |
+| residue of stage_full's own configuration | 3 | 58.0 min | 8.4 to 10.8 min | 29.6 min |
+| residue of hot_low | 3 | 57.1 min | 8.3 to 10.9 min | 28.8 min |
+| comparator, three corners and ten samples | 13 | 63.6 min | 1.7 to 2.0 min | 23.3 min |
+| clkgen | 3 | 20.7 min | 4.6 min | 13.8 min |
+
+The two runs differ in their benches only by the residue's seventeenth level and the bias cell, yet the ramp, wake, comparator and clkgen runs, which the change leaves almost as they were, took about half as long, so the machine ran at twice the speed of the afternoon of 2026-12-23. The budget therefore holds on this machine at its faster speed and not at its slower one, and the cuts under What would cut it further are still owed.
+

@@ -49,7 +49,7 @@ Stage one samples on the falling edge of its early phase ph1e, which follows a f
 |---|---|---|
 | Latency, sampling edge (ph1e falling) to the CLK edge that launches the code | 3.49 CLK cycles | CI |
 | Latency in the logic bench, from the stand-in's sampling edge | 3.5 CLK cycles | CI |
-| Aperture delay: the effective sampling instant precedes ph1e's falling edge by this time, about 0.4 ns before the CLK falling edge at tt (fit to 16 near-Nyquist conversions, bounded to 0 to 5 ns) | 1.1 ns | CI |
+| Aperture delay: the effective sampling instant precedes ph1e's falling edge by this time, about 0.3 ns before the CLK falling edge at tt (fit to 16 near-Nyquist conversions, bounded to 0 to 5 ns) | 1.0 ns | CI |
 | CLK falling to ph1e falling, tt, median of the run | 0.70 ns | CI, read by P1 |
 
 DVALID is launched on the same CLK edge as the code that it marks, and travels through the same alignment delays as stage one's decisions. It rises with the code of the first sample taken after the preset and stays high while EN is high. EN low resets the synchroniser, the wake sequencer and the logic asynchronously, so D and DVALID fall to 0 at once and the clocks stop.
@@ -71,7 +71,7 @@ In this run EN missed the first CLK edge, so the synchroniser took two further e
 |---|---|---|---|---|---|---|
 | wake, EN to first correct code, CMFB nodes starting at either rail | 2 us (stretch 1 us) | 0.900 us | 0.900 us | 0.900 us | extracted | CI |
 | wake_preset, CLK rising edges inside the preset | 3 | 3 | 3 | 3 | extracted | CI |
-| bias lines within 1 % of final after EN | 250 ns | 228.2 ns | 247.6 ns | 215.5 ns | schematic | CI |
+| bias lines within 1 % of final after EN | 250 ns | 223.1 ns | 241.4 ns | 211.2 ns | schematic | CI |
 | wake in the logic bench, worst of 912 wakes with EN across the synchroniser's window | | 0.901 us | | | RTL | CI |
 
 A 30 ns low pulse of EN across a CLK falling edge was recorded at every corner on commit c1a5bf0 (`make en-pulse`). No code was marked valid while EN was low, none was wrong, and the first correct code followed the end of the pulse by 0.841 us.
@@ -94,13 +94,13 @@ The code is found per process by `make trim` (trim/trim.py). For each of tt, ss 
 - the model bench fails at any process
 - a histogram is missing, garbled, out of order, short of 256 codes, or has no hit between the end codes
 
-At tt, whose conditions are those of the trim, the model bench checks that the search finds the committed code (row model_trim_code). `make trim` on commit 2d5d1b3 found code 1 for every process, since code 0 already read |DNL| under 0.25 LSB at each, and trim/codes.spice holds those codes. The bias cell changed after that run (commit 43e4435), and the search of the CI run at tt finds the same code; the searches for ss and ff at 27 C were not rerun. The worst |DNL| by code at each corner's own conditions, in the CI run, was:
+At tt, whose conditions are those of the trim, the model bench checks that the search finds the committed code (row model_trim_code). `make trim` on commit 2d5d1b3 found code 1 for every process, since code 0 already read |DNL| under 0.25 LSB at each, and trim/codes.spice holds those codes. The bias cell changed after that run (commits 43e4435 and e1ec834), and the search of the CI run at tt finds the same code; the searches for ss and ff at 27 C were not rerun. The worst |DNL| by code at each corner's own conditions, in the CI run, was:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1545 | 0.1389 | 0.1545 | 0.1546 | 0.1547 | 0.1703 | 0.1861 |
-| ss_cold | 0.2477 | 0.2320 | 0.2320 | 0.2477 | 0.2477 | 0.2477 | 0.2477 |
-| ff_hot | 0.2967 | 0.3123 | 0.3124 | 0.3281 | 0.3594 | 0.3595 | 0.3595 |
+| tt | 0.1546 | 0.1547 | 0.1547 | 0.1861 | 0.1862 | 0.1864 | 0.2020 |
+| ss_cold | 0.2477 | 0.2477 | 0.2477 | 0.2477 | 0.2479 | 0.2479 | 0.2637 |
+| ff_hot | 0.3280 | 0.3281 | 0.3594 | 0.3595 | 0.3752 | 0.3753 | 0.3910 |
 
 ## Performance
 
@@ -116,22 +116,22 @@ Conditions are those of the corners below, with trim code 1, the code that `make
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.626 LSB | | | extracted | CI |
+| convert_typ, worst code error of 16 near-Nyquist conversions | 1 LSB | 0.637 LSB | | | extracted | CI |
 | ramp, worst code error of 40 conversions across full scale | 1 LSB | 0.000 LSB | 0.000 LSB | 1.000 LSB | extracted | CI |
-| residue, stage one at the end of amplification | 2 mV | 1.085 mV | 0.964 mV | 1.550 mV | extracted | CI |
-| residue_mismatch, worst of ten samples | 2 mV | 1.524 mV | | | extracted | CI |
-| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.089 mV | 0.983 mV | 1.577 mV | extracted | CI |
-| model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1389 LSB | 0.2320 LSB | 0.3123 LSB | model | CI |
-| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.553 dB | 48.393 dB | 48.392 dB | model | CI |
-| model_agreement, stage-one residue, model against transistors | 1 mV | 0.385 mV | 0.375 mV | 0.508 mV | model and extracted | CI |
+| residue, stage one at the end of amplification | 2 mV | 1.182 mV | 0.980 mV | 1.669 mV | extracted | CI |
+| residue_mismatch, worst of ten samples | 2 mV | 1.534 mV | | | extracted | CI |
+| residue of stage_full's own configuration, kit cells of its testbench extracted | 2 mV | 1.200 mV | 1.019 mV | 1.691 mV | extracted | CI |
+| model_dnl, worst \|DNL\| of a slow ramp | 0.5 LSB | 0.1547 LSB | 0.2477 LSB | 0.3281 LSB | model | CI |
+| model_sndr, 4.978 MHz at -1 dBFS, 4096 points | 47 dB (stretch 48 dB) | 48.546 dB | 48.398 dB | 48.380 dB | model | CI |
+| model_agreement, stage-one residue, model against transistors | 1 mV | 0.383 mV | 0.373 mV | 0.504 mV | model and extracted | CI |
 | model_trim_code, codes between the search at tt and the committed code | 0 | 0 | | | model | CI |
-| noise estimate of stage one, referred to its input (kT/C and .noise) | | 142.5 uV | 134.8 uV | 157.1 uV | model | CI |
+| noise estimate of stage one, referred to its input (kT/C and .noise) | | 143.3 uV | 135.8 uV | 158.0 uV | model | CI |
 
 The residue testbench's end inputs sit 10 mV inside full scale, and it takes the low end after mid-scale and again after the high end, and the high end after the low end, so that the row includes a full-scale step between samples. The same residue row is also held at 1.71 V and 85 C for each process, with both end inputs at full scale, on stage_full's own testbench (`signoff/hot_low.toml`).
 
 | Row | Limit | tt, 1.71 V, 85 C | ss, 1.71 V, 85 C | ff, 1.71 V, 85 C | Netlist | Run |
 |---|---|---|---|---|---|---|
-| residue, both end inputs at full scale, kit cells of the testbench extracted | 2 mV | 1.619 mV | 1.760 mV | 1.784 mV | extracted | CI |
+| residue, both end inputs at full scale, each after the other, kit cells of the testbench extracted | 2 mV | 1.625 mV | 1.658 mV | 1.937 mV | extracted | CI |
 
 The crossings run (X1, `doc/crossings.md`) reads the residue at 1.147 to 1.586 mV over five crossings of process, supply, temperature and passives, worst at ff, 1.89 V, 85 C with resistors and capacitors high, with clkgen's kit cells from the kit's SPICE netlists.
 
@@ -141,8 +141,8 @@ The ramp levels sit at code centres, so a correct code has no error. At ff_hot t
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| stability_dm, worst OTA and phase | 60 deg | 77.01 deg | 67.94 deg | 76.82 deg | schematic | CI |
-| stability_cm, worst OTA and phase | 45 deg | 91.46 deg | 92.86 deg | 91.31 deg | schematic | CI |
+| stability_dm, worst OTA and phase | 60 deg | 76.85 deg | 66.41 deg | 76.93 deg | schematic | CI |
+| stability_cm, worst OTA and phase | 45 deg | 91.82 deg | 93.45 deg | 91.57 deg | schematic | CI |
 | clkgen non-overlap, shortest to longest | 1.5 to 5 ns | 2.103 to 3.538 ns | 3.019 to 4.801 ns | 1.682 to 2.906 ns | schematic, extracted stage_full loads | CI |
 | clkgen early-to-late gap | 0.6 ns | 0.935 ns | 1.197 ns | 0.761 ns | schematic, extracted stage_full loads | CI |
 | comparator offset sigma, ten samples, high and low | 15 mV | 8.35 and 7.60 mV | | | extracted | CI |
@@ -168,8 +168,8 @@ The logic has no LVS, because the flow's LVS step does not run as installed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| power while converting, every supply, reference and IBIAS | 6 mW | 1.485 mW | | | extracted | CI |
-| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.502 uA | 0.288 uA | 1.743 uA | extracted | CI |
+| power while converting, every supply, reference and IBIAS | 6 mW | 1.676 mW | | | extracted | CI |
+| powerdown, every pin, EN low, CLK running, 85 C | 5 uA | 0.520 uA | 0.288 uA | 1.743 uA | extracted | CI |
 
 The convert and powerdown runs take the logic as its Yosys netlist on the kit's SPICE cells, so both rows include it; the other whole-macro runs co-simulate it in Icarus. Both runs take the kit cells of clkgen and of the logic from the kit's SPICE netlists, without junctions or wiring, so the power-down figures leave out part of the EN synchroniser's clocked current. In power-down only the EN synchroniser sees CLK, the logic's clock and reset stay within 7 uV of ground, and the bias lines are clamped off.
 
@@ -179,7 +179,7 @@ The convert and powerdown runs take the logic as its Yosys netlist on the kit's 
 | each of stages 1 to 6, two comparators each | 0.164 | CI |
 | clkgen | 0.499 | CI |
 | output buffers, bias and logic (logic 0.012) | 0.015 | CI |
-| whole macro, every pin | 1.742 | CI |
+| whole macro, every pin | 1.743 | CI |
 
 These figures take the kit cells of clkgen and the logic from the kit's SPICE netlists, without junctions or wiring, so the clkgen figure leaves out part of the EN synchroniser's clocked current.
 
@@ -234,9 +234,9 @@ The layout of stage_full, rendered by `make layout-png` (layout/plot.py) and las
 
 | Run | Command | Commit | CPU |
 |---|---|---|---|
-| CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN, `signoff run signoff/stage_full.toml` and `signoff run signoff/hot_low.toml` in SIGNOFF PASS | 8687967 | see doc/cpu_time.md |
+| CI | `bash .ci/run` in a fresh clone with an empty HOME: `signoff run signoff/adc.toml` ending in SIGNOFF OPEN, `signoff run signoff/stage_full.toml` and `signoff run signoff/hot_low.toml` in SIGNOFF PASS | 78759a3 | see doc/cpu_time.md |
 | A1 | `make area FLOW_LOG=...`, which runs `$PYTHON_EXE doc/area.py` on the layout drawn by `make layout` and the flow bench's log of run CI | 6982d98 | under 1 s |
 | X1 | `make crossings`, which runs `signoff run signoff/crossings.toml -j 6` and writes `doc/crossings.md` | e1ec834 | 94 CPU minutes, 17 minutes of wall time |
-| P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 8687967 | 2 s |
+| P1 | `make plots MODEL_RUN=... WAKE_RUN=...` on the CI run's folders spec/model/tt and spec/wake/tt_cmfb_start_0 | 78759a3 | 13 s, with the venv's set-up |
 
 After a CI run, its figures replace those labelled CI and its commit goes into this table. The plots and the wake steps are refreshed by `make plots` on that run's folders, which prints every figure that it draws.
