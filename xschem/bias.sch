@@ -7,7 +7,7 @@ E {}
 T {ibias diode, 12 units of 1 um so every leg is a whole number of units} -40 80 0 0 0.2 0.2 {}
 T {load trim legs, 8 fixed units plus 1, 2 and 4 switched give (8 + c)/12} 380 80 0 0 0.2 0.2 {}
 T {vcmref legs 3 times the vbp legs, 22.5 uA at code 1, the code that the trim writes, so every cmfb node slews inside the preset} 380 480 0 0 0.2 0.2 {}
-T {load replicas at W 7.35 and 22.1 in place of 9 and 27, so every ota carries 22 % more current at each code and stage one settles after a full-scale step at ss, 1.71 V and 85 C} 380 -620 0 0 0.2 0.2 {}
+T {load replicas at W 7.35 and 22.1, 22 % denser than the legs' share of W 9 and 27, for 22 % more current in every ota, so stage one settles after a full-scale step at ss, 1.71 V and 85 C} 380 -620 0 0 0.2 0.2 {}
 T {tail replica in 1 um fingers as the tails, 4.6 uA at code 1} 1180 80 0 0 0.2 0.2 {}
 T {cascode lines run from ibias untrimmed, so the input pair drain stays near 0.5 V at every code; vbcp's sink at L 1 halves its gate load on the ibias diode, so the lines settle within the preset at ss_cold; vbcp's diode at W 9 splits the headroom above a 1.15 V output between the PMOS cascodes and loads at 85 C and 1.71 V} 980 -620 0 0 0.2 0.2 {}
 T {diode of lower overdrive on a high_po resistor, 30 uA for the L 0.75 cascode gates of ota_full; the diode alone rises 1 mV/K, so the resistor carries part of vbcn and the input pairs stay saturated at -40 C} 1780 80 0 0 0.2 0.2 {}

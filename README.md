@@ -53,7 +53,7 @@ The comparators run with their own extracted wiring, and the drawn ones are slow
 
 The model is real-number SystemVerilog (model/) that follows the stage equation: capacitor ratio, gain error against output swing, offset, settling time constant and slew, comparator thresholds and input-referred noise. The model bench (bench/model.py) takes them at each corner from block runs: stage one alone at trim codes 0 to 7 with its phases from sources through 50 ohm, loaded by stage two's sampling network, its comparators and the flash on slow ramps, and both OTAs' .noise. Its noise is an estimate from kT/C and .noise. Stages 3 to 6 take stage one's fitted amplifier figures with their own capacitors, thresholds and noise, because stage_scaled has no block run of its own. `make trim` runs the bench's search at 27 C and 1.80 V for each process and writes the codes to `trim/codes.spice` (design notes, model and trim). At code 1 the bias lines first settled in 269 ns at ss_cold, and the bias cell was changed so that they settle within 250 ns (model and trim, note 3). The logic holds preset at the falling edge of its clock, since its bench showed DVALID rising a cycle early once its clock lagged preset (logic, note 8).
 
-signoff/hot_low.toml holds the residue row of stage_full alone at 1.71 V and 85 C for each process, with both end inputs at full scale, where the PMOS cascodes of ota_full have least headroom. vbcp's diode was widened so that the cascodes and their loads share that headroom (design notes, OTAs, note 13), and the residue testbench's inputs step 4 ns after each CLK rising edge, because a step during the last nanosecond of amplification fed through the open sampling switches onto the held bottom plates (whole converter, note 15). Every residue testbench takes the low end after mid-scale and again after the high end, and the high end after the low end, because stage one still settles in the last nanoseconds of amplification and part of a full-scale step between samples reaches the residue. The bias cell's vbp and vcmref diodes were narrowed so that every OTA carries 22 % more current at each code, which brought the low end after the high end at ss, 1.71 V and 85 C from 2.132 to 1.658 mV (design notes, whole converter, note 17).
+signoff/hot_low.toml holds the residue row of stage_full alone at 1.71 V and 85 C for each process, with both end inputs at full scale, where the PMOS cascodes of ota_full have least headroom. vbcp's diode was widened so that the cascodes and their loads share that headroom (design notes, OTAs, note 13), and the residue testbench's inputs step 4 ns after each CLK rising edge, because a step during the last nanosecond of amplification fed through the open sampling switches onto the held bottom plates (whole converter, note 15). Every residue testbench takes the low end after mid-scale and again after the high end, and the high end after the low end, because stage one still settles in the last nanoseconds of amplification and part of a full-scale step between samples reaches the residue. The bias cell's vbp and vcmref diodes are sized so that every OTA carries 22 % more current at each code than its trim legs alone give, which lets stage one settle after a full-scale step at ss, 1.71 V and 85 C (design notes, whole converter, note 17).
 
 The convert run fits an aperture delay of 1.0 ns, the time by which the effective sampling instant precedes ph1e's falling edge (about 0.3 ns before the CLK falling edge at tt), and a latency of 3.49 CLK cycles from the sampling edge to the output edge. The ramp levels sit at code centres, so a correct code has no error at all. At ff_hot the lowest level, code 4, carries half an LSB of error from stages 1 to 4 at full swing, and it lands one code off since vbcp's diode was widened (design notes, whole converter, note 16). The last eight levels are one LSB apart, so that stage 6 and the flash see every sub-range. stage_full's own configuration lists the drawn cell alone, and its residue testbench takes clkgen, bias and stage_scaled from their netlists. signoff then extracts the kit cells of that testbench from the kit's layout, while the whole-macro runs take clkgen's and the logic's kit cells from the kit's SPICE netlists, which have no junction areas and no wiring. The clock phases are slower there, and the residue error reads 0.018 to 0.039 mV higher than in the whole-macro row (design notes, whole converter, note 12). The clkgen bench with its kit cells extracted reads a longest non-overlap of 6.189 ns at ss_cold, over the 5 ns maximum that the whole-macro row meets at 4.801 ns (design notes, comparator note 18), and `signoff/pending` lists both.
 

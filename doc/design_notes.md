@@ -76,7 +76,7 @@ Each entry is a design failure met while building odile-stage, with its cause an
 14. With the logic as gates, four of the sixteen convert codes moved by one LSB (conversions 3, 6, 8 and 16) and the worst error went from 0.649 to 0.637 LSB. The gates capture every stage bit with at least 46.9 ns of setup and 50.7 ns of hold, every marked code equals the code formed from the stage bits, and the same four codes move with the logic on an ideal supply of its own, so the logic is not the cause. Whether the heavier load on clkgen's logic_clk buffer (37 flop clock pins in place of 10 fF) or the time-step sequence moves the stage decisions is not isolated.
 15. The residue at every input rose by 0.25 to 0.43 mV in the last 2 ns before ph2e fell, with supply impedance or not: plain ngspice runs of the hot_low deck at ss, 1.71 V and 85 C on commit 6a34ed9, cut to 0.75 us, read the same rise with VDDD or VDDA fed through 1 milliohm in place of 0.5 ohm. It began as CLK rose, and the first nodes to move were stage one's Cs bottom plates, which the reference switches hold at VREFN and VREFP, by +0.20 and -0.43 mV, while the reference pins moved by 0.03 mV. The testbench stepped its input levels over 1 ns from each CLK rising edge, 1 ns before stage two took its sample, and the step fed through stage one's open sampling switches onto the held bottom plates. With each level 4 ns later, after ph2e has fallen, the rise is gone (+0.008 mV at the -0.30 V input, against +0.428 mV), and the sampled input still has 45 ns to settle. A full-scale sine at 5 MHz moves at most 7.9 mV/ns on each input, against 50 to 245 mV/ns in the testbench's steps, so the feedthrough that it leaves is about a sixth of the rise at a 50 mV step. The residue bench of adc.toml reads 1.085, 0.964 and 1.550 mV at tt, ss_cold and ff_hot with the later steps, and its fitted offset 0.156, 0.109 and 0.230 mV (`signoff sim signoff/adc.toml residue --corner tt,ss_cold,ff_hot --samples 0` on commit 8687967), so part of the offset of note 10 was this feedthrough.
 16. The ramp at ff_hot read code 5 for its lowest level, code 4 at -0.483 V, once vbcp's diode had gone from W 6 to 9 (ramp 1.000 LSB in the CI run of 8687967, 0.000 in that of 6982d98). Plain ngspice runs of that run's ramp deck at ff_hot, cut to 0.95 us with every stage output saved, gave stage one's and stage two's outputs within 0.006 mV of each other with either diode, while stages 3 to 5 moved by 0.27, 1.2 and 2.75 mV and the flash input from -0.2965 to -0.2910 V. The flash's low threshold lies between -0.2918 and -0.2910 V, so a code centre reaches the flash input within 1 mV of a threshold instead of 125 mV from it: the conversion carries half an LSB of error. Against 2Vin - 0.5 V D at each stage, with Vin at the macro's pins, the stage errors add up to 2.12 mV referred to the input, 1.88 mV of it from stages 1 and 2, against 1.95 mV for half an LSB. Stepping the ramp's input 4 ns after each CLK rising edge, as the residue testbench does (note 15), moved the flash input by 0.8 mV and gave code 4, so the code at this level follows sub-millivolt changes at the flash and the row's 1 LSB holds either way. The ramp deck is unchanged; the error at full scale is the stage-one margin that the plan's margin step asks for.
-17. A full-scale input that followed the opposite full scale carried up to 0.42 mV more residue error than the same input in a rising sequence, and the residue testbenches never showed it, because their levels rose from the wake at mid-scale. With the levels reordered so that the low end follows the wake at mid-scale and then the high end, and the high end the low end, the hot_low row read 1.807, 2.132 and 1.938 mV at tt, ss and ff, 1.71 V and 85 C, over the 2 mV limit at ss (`signoff sim signoff/hot_low.toml residue` on commit e1ec834 with the bias cell of 7735def). Plain ngspice runs of the hot_low deck at ss, 1.71 V and 85 C with resistors and capacitors high (the run folder of `signoff sim signoff/hot_low.toml residue --corner ss_hot_low` on commit 7735def, and the same deck set to the other corners), cut to six levels (the low end after the wake, the high end, the low end, mid-scale, the low end, the high end), read 1.760, -1.873, 2.132, 0.016, 1.708 and -1.888 mV. Between the low end after the high end and after mid-scale, stage one's output differed by about 210 mV early in amplification, and from 34 ns before the read the difference halved every 4 ns, down to 1.2 mV 6 ns before the read, a single time constant of 5.8 ns; it started on stage two's bottom plates, which enter stage two's sampling phase 250 mV apart in the two cases because they hold stage two's previous residue. So the memory is stage one's unfinished settling, not a state that the sampling phase fails to clear. The same six levels with a 120 ns clock, 10 ns more amplification, read 1.473 mV for the low end after the high end and 1.398 mV after mid-scale; at trim code 4, a third more current in every OTA, 1.563 and 1.483 mV. A 50 % higher tail alone (vbn's mirror leg W 4.5 to 6.75) left the CMFB loads to carry the rest, pulled the output common mode to 840 to 870 mV and read 2.486 mV. The bias cell's vbp and vcmref diodes are now W 7.35 and 22.1 in place of 9 and 27, which gives every OTA the currents of former code 3 at code 1 and adds no gate load on the ibias diode, whose settling the bias row holds. The six levels then read 1.658, 1.937 and 1.625 mV at ss, ff and tt, 1.71 V and 85 C (from 2.132, 1.938 and 1.807), and 1.797, 1.265 and 1.070 mV at ff_hot, tt and ss_cold (from 1.780, 1.285 and 1.092). On the seventeen-level testbenches (commit e1ec834) the hot_low row reads 1.625, 1.658 and 1.937 mV; the residue of adc.toml reads 1.182, 0.980 and 1.669 mV at tt, ss_cold and ff_hot against 1.177, 0.974 and 1.634 mV with the former bias cell; its ten mismatch samples at tt read 1.093 to 1.534 mV (mean plus three sample sigma 1.689 mV) against 1.093 to 1.524 mV (1.680 mV); the loop's worst DM margin is 66.41 deg at ss_cold and the bias lines settle within 241.4 ns at ss_cold (`signoff sim signoff/adc.toml residue bias loop --corner tt,ss_cold,ff_hot --samples 0`, and `residue --corner tt --samples 10`). At ff, 1.71 V and 85 C with resistors and capacitors low the error is nearly static, 1.911 mV after mid-scale and 1.937 mV after the high end, so the row has 0.063 mV of margin there. The CI run of 78759a3 reads the same residue figures, 1.676 mW of power while converting at tt against 1.485 mW in that of 8687967, and a worst model DNL of 0.328 LSB at ff_hot against 0.312 LSB.
+17. A full-scale input that followed the opposite full scale carried up to 0.42 mV more residue error than the same input in a rising sequence, and the residue testbenches never showed it, because their levels rose from the wake at mid-scale. With the levels reordered so that the low end follows the wake at mid-scale and then the high end, and the high end the low end, the hot_low row read 1.807, 2.132 and 1.938 mV at tt, ss and ff, 1.71 V and 85 C, over the 2 mV limit at ss (`signoff sim signoff/hot_low.toml residue` on commit e1ec834 with the bias cell of 7735def). Plain ngspice runs of the hot_low deck at ss, 1.71 V and 85 C with resistors and capacitors high (the run folder of `signoff sim signoff/hot_low.toml residue --corner ss_hot_low` on commit 7735def, and the same deck set to the other corners), cut to six levels (the low end after the wake, the high end, the low end, mid-scale, the low end, the high end), read 1.760, -1.873, 2.132, 0.016, 1.708 and -1.888 mV. Between the low end after the high end and after mid-scale, stage one's output differed by about 210 mV early in amplification, and from 34 ns before the read the difference halved every 4 ns, down to 1.2 mV 6 ns before the read, a single time constant of 5.8 ns; it started on stage two's bottom plates, which enter stage two's sampling phase 250 mV apart in the two cases because they hold stage two's previous residue. So the memory is stage one's unfinished settling, not a state that the sampling phase fails to clear. The same six levels with a 120 ns clock, 10 ns more amplification, read 1.473 mV for the low end after the high end and 1.398 mV after mid-scale; at trim code 4, a third more current in every OTA, 1.563 and 1.483 mV. A 50 % higher tail alone (vbn's mirror leg W 4.5 to 6.75) left the CMFB loads to carry the rest, pulled the output common mode to 840 to 870 mV and read 2.486 mV. The bias cell's vbp and vcmref diodes are now W 7.35 and 22.1 in place of 9 and 27, which gives every OTA the currents of former code 3 at code 1 and adds no gate load on the ibias diode, whose settling the bias row holds. The six levels then read 1.658, 1.937 and 1.625 mV at ss, ff and tt, 1.71 V and 85 C (from 2.132, 1.938 and 1.807), and 1.797, 1.265 and 1.070 mV at ff_hot, tt and ss_cold (from 1.780, 1.285 and 1.092). At ss, ff and tt, 1.71 V and 85 C, the difference between the two low-end samples now decays with time constants of 5.1, 4.5 and 4.8 ns (5.8 ns at ss before), so at ss with resistors and capacitors high stage one still settles slower than the plan's 5 ns budget. On the seventeen-level testbenches (commit e1ec834) the hot_low row reads 1.625, 1.658 and 1.937 mV; the residue of adc.toml reads 1.182, 0.980 and 1.669 mV at tt, ss_cold and ff_hot against 1.177, 0.974 and 1.634 mV with the former bias cell; its ten mismatch samples at tt read 1.093 to 1.534 mV (mean plus three sample sigma 1.689 mV) against 1.093 to 1.524 mV (1.680 mV); the loop's worst DM margin is 66.41 deg at ss_cold and the bias lines settle within 241.4 ns at ss_cold (`signoff sim signoff/adc.toml residue bias loop --corner tt,ss_cold,ff_hot --samples 0`, and `residue --corner tt --samples 10`). At ff, 1.71 V and 85 C with resistors and capacitors low the error is nearly static, 1.911 mV after mid-scale and 1.937 mV after the high end, so the row has 0.063 mV of margin there. The CI run of 78759a3 reads the same residue figures, 1.676 mW of power while converting at tt against 1.485 mW in that of 8687967, and a worst model DNL of 0.328 LSB at ff_hot against 0.312 LSB.
 
 ## Model and trim
 
