@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - A CPU budget by bench: at most 480 run-minutes and 70 minutes on 8 cores before the model, no run over 55. A cut that only changes how a bench simulates leaves every figure where it was, shown before and after on one tree. A new integration method or step ceiling is qualified on wake at every corner, both CMFB starts and EN across the setup window, and on the ten residue samples, with the preset length printed and checked.
      - A timed fresh-clone CI run; before-and-after tables in ``doc/cpu_time.md``.
-     - open: the CI run of commit 78759a3 took 57.7 minutes and 461 run-minutes before the model, inside 70 minutes and 480, while the same machine ran the benches of 132e150 in 113.7 minutes and 890 run-minutes a day earlier, so the budget holds only on the faster of its two speeds (``doc/cpu_time.md``). The comparator bench takes 0.46 of its former CPU time with every figure unchanged, and Gear stays (row 26). The cuts that remain are listed in ``doc/cpu_time.md`` and ``signoff/pending``
+     - open: the CI runs of commits 78759a3 and 13e28a8 took 57.7 and 63.3 minutes and 461 and 496 run-minutes before the model, against 70 minutes and 480, while the same machine ran the benches of 132e150 in 113.7 minutes and 890 run-minutes a day earlier, so the budget is not held (``doc/cpu_time.md``). The comparator bench takes 0.46 of its former CPU time with every figure unchanged, and Gear stays (row 26). The cuts that remain are listed in ``doc/cpu_time.md`` and ``signoff/pending``
    * - 24
      - ``signoff/stage_full.toml`` listed clkgen, bias and the other leaves without a layout, so signoff judged its residue row as a schematic run and the configuration stayed open although stage_full was extracted.
      - serious

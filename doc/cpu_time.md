@@ -142,5 +142,6 @@ The CI run of commit 78759a3 on 2026-12-24 took 57.7 minutes of wall time and 43
 | comparator, three corners and ten samples | 13 | 63.6 min | 1.7 to 2.0 min | 23.3 min |
 | clkgen | 3 | 20.7 min | 4.6 min | 13.8 min |
 
-The two runs differ in their benches only by the residue's seventeenth level and the bias cell, yet the ramp, wake, comparator and clkgen runs, which the change leaves almost as they were, took about half as long, so the machine ran at twice the speed of the afternoon of 2026-12-23. The budget therefore holds on this machine at its faster speed and not at its slower one, and the cuts under What would cut it further are still owed.
+The two runs differ in their benches only by the residue's seventeenth level and the bias cell, yet the ramp, wake, comparator and clkgen runs, which the change leaves almost as they were, took about half as long, so the machine ran at twice the speed of the afternoon of 2026-12-23. The budget therefore holds at most at the machine's faster speed, and narrowly: the next CI run of the same tree went over it (below), and the cuts under What would cut it further are still owed.
 
+The CI run of commit 13e28a8 on the same day, with the same circuits and benches and a values table identical to that of 78759a3, took 63.3 minutes of wall time, 476 CPU minutes and 496 run-minutes before the model, over the 480 of the budget; adc.toml's spec check took 3,478 s and its faults 304 s. Two runs of one tree an hour apart thus differ by 8 % in run-minutes and fall either side of the budget.
